@@ -1,0 +1,12 @@
+* vcm_ref: vref/2 for the n-side top plate
+.subckt vcm_ref vref vcm vss
+
+* divider, 5 uA from vref; rhigh for area, the halves are identical so the ratio holds
+Xtop vref vcm vss rhigh w=1u l=74u
+Xbot vcm vss vss rhigh w=1u l=74u
+
+* decoupling, about 20 pF so that one n-side sample moves vcm little (tau near 1.3 us)
+Xcd1 vcm vss cap_cmim w=60u l=75u
+Xcd2 vcm vss cap_cmim w=60u l=75u
+Xcd3 vcm vss cap_cmim w=60u l=75u
+.ends vcm_ref

@@ -1,0 +1,40 @@
+"""Post-processing of the static bench: code error and top-plate extremes."""
+
+import os
+import sys
+from pathlib import Path
+
+from .codes import code_error, first_result, ideal_code
+from .top_plate import extremes, hold_window
+from .waves import column, read_table
+
+INPUTS = 8
+
+
+def main(folder):
+    tables = sorted(Path(folder).glob("static_*.txt"))
+    if len(tables) != INPUTS:
+        raise SystemExit(f"static: {len(tables)} conversion tables in {folder}, expected {INPUTS}")
+
+    pairs, lows, margins = [], [], []
+    for path in tables:
+        table = read_table(path)
+        vdd = column(table, "vdd")[0]
+        vin = column(table, "vin_source")[0]
+        vref = column(table, "vref_source")[0]
+        code, _ = first_result(table, 0.5 * vdd)
+        ideal = ideal_code(vin, vref)
+        pairs.append((code, ideal))
+        lowest, margin = extremes(table, *hold_window(table, 0.5 * vdd))
+        lows.append(lowest)
+        margins.append(margin)
+        print(f"vin {vin * 1e3:9.3f} mV  code {code:4d}  ideal {ideal:4d}  "
+              f"top low {lowest * 1e3:8.3f} mV  below vdd {margin * 1e3:8.3f} mV")
+
+    print(f"code_error_lsb = {code_error(pairs)}")
+    print(f"top_low_mv = {min(lows) * 1e3:.4f}")
+    print(f"top_high_mv = {min(margins) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
