@@ -1,0 +1,110 @@
+"""Transient decks of the whole converter, written and run for the command benches."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD_NS = 1e3 / 14
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+DATA = " ".join(f"data{bit}" for bit in range(10))
+
+SOURCES = """
+* board
+Vvin vin_source 0 {vin}
+Rvin vin_source vin 200
+Vvref vref_source 0 {vref}
+Rvref vref_source vref_wire 5
+Lvref vref_wire vref 1n
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source vdd 1
+Vvddd vddd_source 0 {vdd}
+Rvddd vddd_source vddd 1
+
+* clock and reset; the first rising edge comes after the release
+Vclk clk_source 0 pulse(0 {vdd} {clock_delay}n 1n 1n {clock_high}n {period}n)
+Rclk clk_source clk 50
+Vrst rst_source 0 pwl(0 0 {release}n 0 {release_end}n {vdd})
+Rrst rst_source rst_n 50
+
+Xadc vin vref clk rst_n {data} valid vdd vddd 0 adc
+
+* loads of the outputs
+Xload_valid valid_out valid vddd 0 sg13g2_buf_1
+"""
+
+CONTROL = """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save {saves}
+tran 0.1n {stop}n
+{lets}
+wrdata {table} {vectors}
+.endc
+.end
+"""
+
+
+def spiceinit(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set ng_nomodcheck", "set num_threads=1"]
+    lines += [f"osdi {kit / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0):
+    """Deck text: signoff's header and cells, the converter, the board and the run.
+
+    vectors maps each table column to what ngspice saves for it.
+    """
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stdcells,
+                ROOT / "circuits/adc_core.spice", ROOT / "circuits/adc.spice", logic]
+    text = [title]
+    text += [f".include {path}" for path in includes]
+    text.append(SOURCES.format(
+        vin=f"{vin:.9g}", vref=f"{vref:.9g}", vdd=f"{vdd:.9g}", data=DATA,
+        clock_delay=f"{release_ns + 0.5 * PERIOD_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
+        period=f"{PERIOD_NS:.4f}", release=f"{release_ns:.4f}", release_end=f"{release_ns + 1:.4f}"))
+    lets = "\n".join(f"let {name} = {saved}" for name, saved in vectors.items() if name != saved)
+    text.append(CONTROL.format(saves=" ".join(vectors.values()), stop=f"{stop_ns:.1f}", lets=lets,
+                               table=table, vectors=" ".join(vectors)))
+    return "\n".join(text)
+
+
+def run(folder, decks, jobs=4):
+    """Run each (name, text) deck in folder with ngspice; fail on any error."""
+    folder = Path(folder)
+    spiceinit(folder)
+
+    def one(item):
+        name, text = item
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        with open(folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        return name, done.returncode
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, decks))
+
+    failed = [name for name, code in results if code != 0]
+    for name, _ in results:
+        log = (folder / f"{name}.log").read_text(errors="replace")
+        trouble = [line for line in log.splitlines()
+                   if line.lower().startswith("error") or "aborted" in line or "too small" in line]
+        if trouble:
+            print(f"{name}: {trouble[:3]}", file=sys.stderr)
+            failed.append(name)
+    if failed:
+        raise SystemExit(f"ngspice failed on {sorted(set(failed))}; logs in {folder}")

@@ -1,0 +1,32 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.converter import PERIOD_NS, ROOT, deck, run
+from measure import static
+
+# code centres of the ideal floor transfer, mV
+INPUTS_MV = (0.0, 3.418, 250.488, 499.512, 500.488, 749.512, 996.582, 1000.0)
+
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid")}
+VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
+VECTORS.update(track_p="v(xadc.track_p)", top_p="v(xadc.xcore.top_p)",
+               top_n="v(xadc.xcore.top_n)", vcm="v(xadc.vcm)")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    logic = ROOT / "benches/sar_logic_cosim.spice"
+    stop = 60 + 19 * PERIOD_NS
+    decks = [(f"static_{index}",
+              deck(f"static conversion at {millivolts} mV", logic, millivolts * 1e-3, stop,
+                   f"static_{index}.txt", VECTORS))
+             for index, millivolts in enumerate(INPUTS_MV)]
+    run(folder, decks)
+    static.main(folder)
+
+
+if __name__ == "__main__":
+    main()

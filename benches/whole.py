@@ -1,0 +1,31 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.converter import PERIOD_NS, ROOT, deck, run
+from measure import whole
+
+# centre of code 341
+INPUT_V = 0.333496
+
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid",
+                                            "vdd_source", "vddd_source")}
+VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
+VECTORS.update({f"i_{supply}": f"i(v{supply})" for supply in ("vdd", "vddd", "vref")})
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    logic = ROOT / "build/synth/sar_logic.spice"
+    if not logic.is_file():
+        raise SystemExit(f"{logic} is missing: run make synth")
+    stop = 60 + 19 * PERIOD_NS
+    run(folder, [("whole", deck("whole converter, gate-level logic", logic, INPUT_V, stop,
+                                "whole.txt", VECTORS))], jobs=1)
+    whole.main(folder)
+
+
+if __name__ == "__main__":
+    main()

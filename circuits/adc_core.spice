@@ -1,0 +1,32 @@
+* adc_core: the analog blocks of the converter
+.subckt adc_core vin vref vcm track_p track_n track_bottom drive lift comp_clk
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
++ comp vdd vss
+
+Xvcm vref vcm vss vcm_ref
+
+* sampling switch gates
+Xboot_p vin track_p gate_p vdd vss bootstrap
+Xboot_n vcm track_n gate_n vdd vss bootstrap
+Xboot_bottom vin track_bottom gate_bottom vdd vss bootstrap
+
+Xdrive_b drive_b drive vdd vss sg13g2_inv_1
+
+Xdac top_p top_n vin vcm gate_p gate_n gate_bottom
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
++ lift drive drive_b vref vdd vss cdac
+
+Xcomp top_p top_n comp_clk outp outn vref vdd vss comparator
+
+* equal loads on both comparator outputs keep the latch balanced
+Xbuf_p comp outp vdd vss sg13g2_buf_1
+Xbuf_n comp_b outn vdd vss sg13g2_buf_1
+
+* routing estimates
+Xw_gate_p gate_p vss cparasitic c=3f
+Xw_gate_n gate_n vss cparasitic c=3f
+Xw_gate_bottom gate_bottom vss cparasitic c=10f
+Xw_comp comp vss cparasitic c=5f
+.ends adc_core
