@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan of the converter was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan and reported only faults that they could show.
+A second reading of the plan added cases S1 and S2. The table keeps each failing case, its
+severity, the fix and the test or run that covers it. Where that test has not run yet, the
+table says so, and the item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Gain balance counted the lift unit with the wrong sign, so the planned six balance units
+       left a gain error and put the mid-scale inputs on code edges.
+     - Misses the static code error
+     - Bottom-sample n_s = p - 1 P units and choose n_v for an offset within 0.25 LSB. The first
+       cut uses the estimated p of 8 (n_s = 7, n_v = 3) until the array is extracted.
+     - static at every corner. The transfer error at 0, 0.5 and 1.0 of full scale is computed
+       from the estimated p, not yet from an extracted one.
+   * - R2
+     - The N top plate takes C_N (VIN_prev - VIN) from vcm while tracking, so a step between
+       static inputs leaves vcm tens of millivolts off at the next sampling instant.
+     - Breaks the static code error
+     - Each static input is its own transient from its operating point. vcm_ref stays a divider
+       with 20 pF of decoupling, and its step recovery goes into the datasheet and the model.
+     - static (one transient an input). The step-recovery run and the model's step test are
+       not yet run.
+   * - R3
+     - At 0 V input the P top switch pulls top_p about 0.1 mV below ground, and a late lift left
+       it there.
+     - Misses top_plate_low
+     - Both lift units step on the flip-flop output that opens the top switches.
+     - static (top_low_mv at every corner)
+   * - R4
+     - At the start of tracking a bottom switch whose unit sits at ground sees a gate of VIN + VDD
+       against its source, up to 2.32 V at 1.32 V.
+     - Device overstress
+     - The bottom-sampled units are driven to vref before their switches close, break before
+       make, and the bootstrap gates rise at a limited rate.
+     - Crossing run at fast, -20 C, 1.32 V with full-scale input steps. Not yet run.
+   * - R5
+     - Four static inputs sat within 14 uV of a transition of the planned transfer.
+     - Margin on static and model agreement
+     - The designed offset puts the static inputs at code centres.
+     - static, model_agreement (the model is not yet built)
+   * - R6
+     - With its gate at VDD the N top switch cannot pass vcm at slow, -20 C.
+     - Breaks the function at slow
+     - A third bootstrap, bootstrap_n, referenced to vcm.
+     - static at slow; the top_n settling crossing run is not yet run.
+   * - R7
+     - A short preamp input pair leaves no tail headroom at slow, -20 C, 1.08 V.
+     - Breaks the comparator at slow
+     - Input pair L of at least 2 um at a W·L of at least 5 um².
+     - comparator_delay and comparator_offset print the tail Vds at slow.
+   * - R8
+     - The logic was budgeted at 25 uW, less than its flip-flop clock pins alone draw.
+     - Margin on power
+     - DAC and data flip-flops are clock-gated with sg13g2_lgcp_1. Logic budget 35 uW.
+     - whole (total_uw at typical and 1.2 V, with the logic's share printed)
+   * - R9
+     - The whole converter with gate-level logic runs far longer than planned, and a fault aimed
+       at static would rerun it at every corner.
+     - Misses the CI time aim
+     - whole runs reset and one conversion, static runs one short transient an input, and the
+       planted circuit faults aim at the comparator and cdac benches.
+     - The README records each bench's CPU time.
+   * - S1
+     - In continuous conversion top_n closed onto vcm at the rising edge of k = 0 while all N
+       bottoms were still driven to vref. Each conversion lifted vcm by about 0.23 V, and in
+       steady state vcm sat about 11 mV low at every sampling instant, 5 to 6 LSB of code error
+       at 0 V input. Benches that start from tracking could not see it.
+     - Breaks the static code error in use
+     - top_n closes at the rising edge of k = 1, after the N bottoms follow VIN. With a constant
+       input the top_n charge then returns exactly to its sampled value.
+     - The logic sequence is checked in simulation. A continuous-conversion run in which vcm
+       repeats from one sampling instant to the next is not yet run.
+   * - S2
+     - After a long reset the boost capacitors have leaked, and the first conversion sampled
+       through nearly-off switches, about 50 LSB high, with valid asserted.
+     - Wrong first result after reset
+     - After the release of rst_n the logic opens every switch for two priming cycles, so each
+       bootstrap recharges before the first sampling instant.
+     - A long reset with an input change late in the reset is not yet run.
