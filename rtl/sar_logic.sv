@@ -19,66 +19,93 @@ module sar_logic #(
 );
 
     localparam logic [3:0] LAST = 4'd13;
-    localparam logic [3:0] IDLE = 4'd15;
+    localparam logic [3:0] PRIME_OPEN = 4'd14;
 
     // line states: a halves at vref (low), b halves and lsb at ground (high)
     localparam logic [16:0] INITIAL = 17'h1aaaa;
     localparam logic [16:0] SAMPLE_P = INITIAL & ~BOTTOM_SAMPLED_P;
     localparam logic [16:0] SAMPLE_N = 17'h00000;
 
+    logic [1:0] reset_sync;
+    logic       starting;
+    logic       running;
     logic [3:0] cycle;
     logic [3:0] next_cycle;
+    logic [3:0] following;
+    logic       sampling;
+    logic       bottom_request;
     logic       clk_n;
     logic       dac_clk;
     logic       data_clk;
 
     assign clk_n = ~clk;
-    assign next_cycle = (cycle >= LAST) ? 4'd0 : cycle + 4'd1;
 
-    // cycle counter
+    // reset release
+    // rst_n is released through two flops. The lines leave the tracking state one
+    // cycle before the counter starts, so cycles 14 and 15 open every switch and let
+    // each bootstrap recharge before the first conversion.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            cycle <= IDLE;
+            reset_sync <= 2'b00;
         else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign starting = reset_sync[0];
+    assign running = reset_sync[1];
+
+    // cycle counter
+    assign next_cycle = (cycle == LAST) ? 4'd0 : cycle + 4'd1;
+    assign following = running ? next_cycle : cycle;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            cycle <= PRIME_OPEN;
+        else if (running)
             cycle <= next_cycle;
 
     // top switches and lift
+    // three flops on the same edge and data, so each line is a flop output of its own
+    assign sampling = following == 4'd1 || following == 4'd2;
+
+    (* keep *) logic track_p_register;
     (* keep *) logic track_n_register;
+    (* keep *) logic lift_register;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            track_p <= 1'b1;
+            track_p_register <= 1'b1;
             track_n_register <= 1'b1;
-        end else if (cycle == 4'd0) begin
-            track_p <= 1'b1;
-            track_n_register <= 1'b1;
-        end else if (cycle == 4'd2) begin
-            track_p <= 1'b0;
-            track_n_register <= 1'b0;
+            lift_register <= 1'b1;
+        end else if (starting) begin
+            track_p_register <= sampling;
+            track_n_register <= sampling;
+            lift_register <= sampling;
         end
 
+    assign track_p = track_p_register;
     assign track_n = track_n_register;
-    assign lift = track_p;
+    assign lift = lift_register;
 
-    // bottom switches
+    // bottom switches and drivers
+    // The request is high from the falling edge of cycle 0 to that of cycle 3. It
+    // clears drive at once, and track_bottom is a latch that is transparent only
+    // while drive is low, so the bottom switches close after the drivers have
+    // tri-stated and open half a cycle before drive rises again.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
-            track_bottom <= 1'b1;
-        else if (cycle == 4'd0)
-            track_bottom <= 1'b1;
-        else if (cycle == 4'd3)
-            track_bottom <= 1'b0;
+            bottom_request <= 1'b1;
+        else if (running)
+            bottom_request <= cycle <= 4'd2;
 
-    // drivers
-    // drive must fall on a falling edge and rise on a rising edge, which no single
-    // edge-triggered flop can do: it is cleared asynchronously while the bottom
-    // switches are closed, so the line stays a flop output and can never drive
-    // against a closed bottom switch.
-    always_ff @(posedge clk or posedge track_bottom)
-        if (track_bottom)
+    always_ff @(posedge clk or posedge bottom_request)
+        if (bottom_request)
             drive <= 1'b0;
         else
             drive <= 1'b1;
+
+    always_latch
+        if (!drive)
+            track_bottom <= bottom_request;
 
     // comparator clock
     // comp_clk is a clock-gate output on the inverted clock, so it is glitch-free.
@@ -105,6 +132,11 @@ module sar_logic #(
         end else if (next_cycle == 4'd4) begin
             dp <= INITIAL;
             dn <= INITIAL;
+        end else if (next_cycle == LAST) begin
+            if (comp)
+                dn[16] <= 1'b0;
+            else
+                dp[16] <= 1'b0;
         end else begin
             for (int step = 1; step <= 8; step++)
                 if (next_cycle == 4 + step) begin
@@ -116,11 +148,6 @@ module sar_logic #(
                         dn[2 * step - 2] <= 1'b1;
                     end
                 end
-        end else if (next_cycle == LAST) begin
-            if (comp)
-                dn[16] <= 1'b0;
-            else
-                dp[16] <= 1'b0;
         end
 
     // result
