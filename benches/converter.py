@@ -14,6 +14,8 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 DATA = " ".join(f"data{bit}" for bit in range(10))
 
 SOURCES = """
+.param logic_supply = {vdd}
+
 * board
 Vvin vin_source 0 {vin}
 Rvin vin_source vin 200
@@ -81,10 +83,21 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0):
     return "\n".join(text)
 
 
+def link_cosim(folder):
+    """Link the compiled logic into folder; ngspice lowers the case of sim_args paths."""
+    compiled = ROOT / "build/cosim/sar_logic_cosim.vvp"
+    if not compiled.is_file():
+        raise SystemExit(f"{compiled} is missing: run make cosim")
+    link = Path(folder) / "sar_logic_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(compiled)
+
+
 def run(folder, decks, jobs=4):
     """Run each (name, text) deck in folder with ngspice; fail on any error."""
     folder = Path(folder)
     spiceinit(folder)
+    link_cosim(folder)
 
     def one(item):
         name, text = item

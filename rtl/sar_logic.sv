@@ -64,27 +64,24 @@ module sar_logic #(
             cycle <= next_cycle;
 
     // top switches and lift
-    // three flops on the same edge and data, so each line is a flop output of its own
+    // Each line is a kit flop of its own, instantiated so that synthesis cannot merge
+    // the three. They are high through reset, so each is taken from Q_N.
+    logic open_request;
+
     assign sampling = following == 4'd1 || following == 4'd2;
+    assign open_request = starting && !sampling;
 
-    (* keep *) logic track_p_register;
-    (* keep *) logic track_n_register;
-    (* keep *) logic lift_register;
+    sg13g2_dfrbp_1 track_p_flop (
+        .Q(), .Q_N(track_p), .CLK(clk), .D(open_request), .RESET_B(rst_n)
+    );
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            track_p_register <= 1'b1;
-            track_n_register <= 1'b1;
-            lift_register <= 1'b1;
-        end else if (starting) begin
-            track_p_register <= sampling;
-            track_n_register <= sampling;
-            lift_register <= sampling;
-        end
+    sg13g2_dfrbp_1 track_n_flop (
+        .Q(), .Q_N(track_n), .CLK(clk), .D(open_request), .RESET_B(rst_n)
+    );
 
-    assign track_p = track_p_register;
-    assign track_n = track_n_register;
-    assign lift = lift_register;
+    sg13g2_dfrbp_1 lift_flop (
+        .Q(), .Q_N(lift), .CLK(clk), .D(open_request), .RESET_B(rst_n)
+    );
 
     // bottom switches and drivers
     // The request is high from the falling edge of cycle 0 to that of cycle 3. It
@@ -187,6 +184,24 @@ module sg13g2_lgcp_1 (
             enable <= GATE;
 
     assign GCLK = CLK & enable;
+
+endmodule
+
+module sg13g2_dfrbp_1 (
+    output logic Q,
+    output logic Q_N,
+    input  logic CLK,
+    input  logic D,
+    input  logic RESET_B
+);
+
+    always_ff @(posedge CLK or negedge RESET_B)
+        if (!RESET_B)
+            Q <= 1'b0;
+        else
+            Q <= D;
+
+    assign Q_N = ~Q;
 
 endmodule
 `endif

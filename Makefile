@@ -1,0 +1,40 @@
+# build, default conversion and tests; needs ngspice, iverilog, yosys and signoff on PATH
+SHELL := /bin/bash
+export TMPDIR ?= /tmp
+PYTHON ?= python3
+
+COSIM := build/cosim/sar_logic_cosim.vvp
+SYNTH := build/synth/sar_logic.spice
+ARRAY := circuits/cdac.spice
+
+.PHONY: all cosim synth check-array sim test clean
+
+all: cosim synth
+
+cosim: $(COSIM)
+
+synth: $(SYNTH)
+
+$(COSIM): rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s sar_logic_cosim $^
+
+$(SYNTH): rtl/sar_logic.sv rtl/synth.tcl rtl/netlist_spice.py
+	mkdir -p $(dir $@)
+	SYNTH_OUT=$(dir $@) yosys -q -l $(dir $@)yosys.log -c rtl/synth.tcl
+	$(PYTHON) rtl/netlist_spice.py $(dir $@)sar_logic.json $@
+
+# the array netlist must match its generator
+check-array:
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "circuits"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' | diff -q - $(ARRAY)
+
+# one conversion of the default input on the whole converter at typical
+sim: all
+	signoff sim signoff/adc.toml whole --corner typical
+
+test: all check-array
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build
