@@ -1,13 +1,14 @@
 # build, default conversion and tests; needs ngspice, iverilog, yosys and signoff on PATH
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
 COSIM := build/cosim/sar_logic_cosim.vvp
 SYNTH := build/synth/sar_logic.spice
 ARRAY := circuits/cdac.spice
 
-.PHONY: all cosim synth check-array sim test clean
+.PHONY: all cosim synth check-array sim continuous test clean
 
 all: cosim synth
 
@@ -31,6 +32,10 @@ check-array:
 # one conversion of the default input on the whole converter at typical
 sim: all
 	signoff sim signoff/adc.toml whole --corner typical
+
+# six conversions of 0 V in a row at typical, about half an hour on one thread
+continuous: cosim
+	$(PYTHON) benches/continuous.py build/continuous
 
 test: all check-array
 	$(PYTHON) -m pytest -q tests

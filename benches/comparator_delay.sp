@@ -40,17 +40,31 @@ Xw_comp_b comp_b 0 cparasitic c=5f
 .control
 set num_threads=1
 save vdd inp inn clk outp outn xdut.tail xdut.pre_p xdut.pre_n xdut.int_p xdut.int_n xdut.set_b xdut.reset_b
-tran 20p 110n
+
+* stop just before the second falling clock edge, so the whole evaluation phase is seen
+tran 20p 126n
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 meas tran first_low find v(outp) at=55n
 meas tran clk_edge when v(clk)=half rise=2
-meas tran out_edge when v(outp)=half rise=1 from=60n
-let decision_ns = (out_edge - clk_edge)*1e9
 meas tran tail_v find v(xdut.tail) at=90n
 let tail_vds_mv = tail_v*1e3
-print first_low decision_ns tail_vds_mv
-echo "decision_ns = $&decision_ns"
+
+* a comparator that has not decided by the end of the phase gets the phase length,
+* a lower bound that fails the row, in place of a void run
+let decided = vecmax((time gt 60n)*(v(outp) gt half))
+if first_low > half
+  echo "first decision wrong: outp high at 55 ns"
+else
+  if decided > 0
+    meas tran out_edge when v(outp)=half rise=1 from=60n
+    let decision_ns = (out_edge - clk_edge)*1e9
+  else
+    let decision_ns = (time[length(time)-1] - clk_edge)*1e9
+    echo "no decision before the clock fell: decision_ns is a lower bound"
+  end
+  echo "decision_ns = $&decision_ns"
+end
 echo "tail_vds_mv = $&tail_vds_mv"
 .endc
 .end

@@ -55,7 +55,7 @@ wrdata {table} {vectors}
 
 
 def spiceinit(folder):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set ng_nomodcheck", "set num_threads=1"]
     lines += [f"osdi {kit / name}" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -68,7 +68,7 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0):
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
-    stdcells = Path(os.environ["PDK_ROOT"]) / STDCELLS
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], stdcells,
                 ROOT / "circuits/adc_core.spice", ROOT / "circuits/adc.spice", logic]
     text = [title]

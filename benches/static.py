@@ -10,7 +10,7 @@ from measure import static
 # code centres of the ideal floor transfer, mV
 INPUTS_MV = (0.0, 3.418, 250.488, 499.512, 500.488, 749.512, 996.582, 1000.0)
 
-VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid")}
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
 VECTORS.update(track_p="v(xadc.track_p)", top_p="v(xadc.xcore.top_p)",
                top_n="v(xadc.xcore.top_n)", vcm="v(xadc.vcm)")

@@ -40,7 +40,9 @@ def wire(net, femto, why):
 
 
 def array(side, top):
-    lines = [f"* {side} array, top plate (cap_cmim PLUS, far from the substrate) on {top}"]
+    lines = [f"* {side} array, top plate (cap_cmim PLUS, far from the substrate) on {top}",
+             "* units of 2.8 x 2.8 um (12.2 fF): their 0.36 % mismatch keeps the DNL of 30",
+             "* samples within 0.25 LSB"]
     for line in range(LINES):
         count = units(line)
         lines.append(f"* line {line}, {plural(count)}")

@@ -11,7 +11,10 @@ from .dnl import LINES, Side, WeightError, largest_dnl
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FREQUENCY = 1e6
-RUNS = [f"line{line}" for line in range(LINES)] + ["lift"]
+RUNS = ["ground"] + [f"line{line}" for line in range(LINES)] + ["lift"]
+# share of a run with every bottom at ground, above which the table is taken as garbled
+BASELINE = 0.01
+NOMINAL = [128, 128, 64, 64, 32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 1, 1, 1]
 PORTS = ("top_p top_n vin vcm gate_p gate_n gate_bottom "
          + " ".join(f"dp{line}" for line in range(LINES)) + " "
          + " ".join(f"dn{line}" for line in range(LINES))
@@ -43,7 +46,7 @@ Rdrive_b drive_b_source drive_b 50
 
 
 def spiceinit(folder):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set ng_nomodcheck", "set num_threads=1"]
     lines += [f"osdi {kit / name}" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -52,8 +55,8 @@ def spiceinit(folder):
 def deck(header, netlist, vdd, vref):
     """Each run drives one line of both sides (or the lifts) from vref and the rest to ground.
 
-    The top plates float on their open switches, as in the hold, so v(top)/v(vref) is
-    that line's share of the whole top-plate capacitance.
+    The top plates float on their open switches, as in the hold, so v(top)/v(vref) less that
+    of the ground run is the line's share of the whole top-plate capacitance.
     """
     text = ["cdac line weights under mismatch",
             f".include {header}", f".include {netlist}",
@@ -64,20 +67,24 @@ def deck(header, netlist, vdd, vref):
         text += [f"V{name} {name}_source 0 {vdd:.6g}", f"R{name} {name}_source {name} 50"]
     text += ["", f"Xdut {PORTS} cdac", ""]
 
-    text += ["* the plates hang on off switches alone, which the operating point cannot find unaided",
-             f".nodeset v(top_p)={0.5 * vref:.6g} v(top_n)={0.5 * vref:.6g}", ""]
+    text += ["* The plates hang on off switches alone, and the operating point fails its gmin and source",
+             "* stepping without these bleeds. They hold the plates near vref/2 as in a conversion, and",
+             "* at 1 MHz their 10 GOhm moves every share alike by less than 1e-9.",
+             "Rbleed_p top_p vin 10g", "Rbleed_n top_n vcm 10g", ""]
 
+    # each run destroys its plot, so an ac that fails leaves no earlier run's vectors to be written
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=12"]
     previous = []
     for run in RUNS:
-        sources = ["vlift"] if run == "lift" else [f"vdp{run[4:]}", f"vdn{run[4:]}"]
+        sources = {"ground": [], "lift": ["vlift"]}.get(run, [f"vdp{run[4:]}", f"vdn{run[4:]}"])
         control += [f"alter {source} dc={vdd:.6g}" for source in previous]
         control += [f"alter {source} dc=0" for source in sources]
         control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                     "let ratio_p = real(v(top_p) / v(vref))",
                     "let ratio_n = real(v(top_n) / v(vref))",
-                    f"wrdata {run}.txt ratio_p ratio_n"]
+                    f"wrdata {run}.txt ratio_p ratio_n",
+                    "destroy all"]
         previous = sources
     control += [".endc", ".end"]
     return "\n".join(text + control) + "\n"
@@ -101,8 +108,8 @@ def simulate(folder, text):
                          f"log in {folder / 'cdac_dnl.log'}")
 
 
-def read_ratios(path):
-    """(p, n) share of one run from its wrdata table."""
+def read_ratios(path, baseline=False):
+    """(p, n) share of one run from its wrdata table; a baseline may be near zero of either sign."""
     path = Path(path)
     if not path.is_file():
         raise WeightError(f"{path}: no such table")
@@ -118,18 +125,27 @@ def read_ratios(path):
     if not math.isclose(frequency, FREQUENCY, rel_tol=1e-6):
         raise WeightError(f"{path}: run at {frequency} Hz, expected {FREQUENCY}")
     for ratio in (ratio_p, ratio_n):
-        if not (math.isfinite(ratio) and 0 < ratio < 1):
+        if not math.isfinite(ratio):
+            raise WeightError(f"{path}: share {ratio} is not a number")
+        if baseline and not abs(ratio) < BASELINE:
+            raise WeightError(f"{path}: share {ratio} with every bottom at ground")
+        if not baseline and not 0 < ratio < 1:
             raise WeightError(f"{path}: share {ratio} is not between 0 and 1")
     return ratio_p, ratio_n
 
 
 def sides(folder):
-    """Both sides with weights in units of their own total top-plate capacitance."""
-    shares = {run: read_ratios(Path(folder) / f"{run}.txt") for run in RUNS}
+    """Both sides with weights in units of their own total top-plate capacitance.
+
+    Off pull-ups leak vref onto the bottoms held at ground, which adds the same share to every
+    run (3 % of a unit on the n side at fast and 85 C), so the ground run is taken off each.
+    """
+    ground = read_ratios(Path(folder) / "ground.txt", baseline=True)
+    shares = {run: read_ratios(Path(folder) / f"{run}.txt") for run in RUNS[1:]}
     built = []
     for index in (0, 1):
-        lines = tuple(shares[f"line{line}"][index] for line in range(LINES))
-        lift = shares["lift"][index]
+        lines = tuple(shares[f"line{line}"][index] - ground[index] for line in range(LINES))
+        lift = shares["lift"][index] - ground[index]
         fixed = 1.0 - sum(lines) - lift
         if fixed < 0:
             raise WeightError(f"line shares add up to {1 - fixed:.6f} of the top plate")
@@ -137,23 +153,45 @@ def sides(folder):
     return tuple(built)
 
 
-def report(p, n):
-    unit_p, unit_n = sum(p.lines) / 511, sum(n.lines) / 511
+def spread(side):
+    """Largest departure of a line from its nominal size, in units of the mean unit."""
+    unit = sum(side.lines) / sum(NOMINAL)
+    return max(abs(weight / unit - size) for weight, size in zip(side.lines, NOMINAL))
+
+
+def report(p, n, ground):
+    unit_p, unit_n = sum(p.lines) / sum(NOMINAL), sum(n.lines) / sum(NOMINAL)
     print("line  p units    n units")
     for line in range(LINES):
         print(f"{line:4d}  {p.lines[line] / unit_p:9.4f}  {n.lines[line] / unit_n:9.4f}")
     print(f"lift  {p.lift / unit_p:9.4f}  {n.lift / unit_n:9.4f}")
     print(f"fixed {p.fixed / unit_p:9.4f}  {n.fixed / unit_n:9.4f}")
+    print(f"ground run, taken off each line: {ground[0] / unit_p:.4f} and {ground[1] / unit_n:.4f} units")
+
+
+def source(netlist):
+    """Which cdac netlist the run reads; only the schematic carries estimated wire loads."""
+    text = Path(netlist).read_text(errors="replace")
+    if not re.search(r"(?im)^\.subckt\s+cdac\b", text):
+        raise WeightError(f"{netlist}: no cdac subcircuit")
+    if re.search(r"(?im)^x\S*\s.*\bcparasitic\b", text):
+        return "schematic with estimated wire loads, standing in until the array is drawn and extracted"
+    return "extracted layout"
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
-    simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vref))
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    print(f"cdac netlist: {source(netlist)}")
+    simulate(folder, deck(os.environ["SIGNOFF_HEADER"], netlist, vdd, vref))
 
     p, n = sides(folder)
-    report(p, n)
+    report(p, n, read_ratios(folder / "ground.txt", baseline=True))
+    # a sample whose units all come out nominal has run without the kit's mismatch
+    if os.environ.get("SIGNOFF_SEED") and max(spread(p), spread(n)) < 1e-4:
+        raise WeightError("mismatch sample with nominal weights: cap_cmim mismatch is not applied")
     code, value = largest_dnl(p, n)
     print(f"largest at code {code}: {value:+.4f} LSB")
     print(f"dnl_lsb = {abs(value):.4f}")

@@ -15,25 +15,57 @@ def ideal_code(vin, vref):
     return min(FULL - 1, max(0, math.floor(FULL * vin / vref)))
 
 
-def first_result(table, threshold):
-    """Code on data9..data0 in the middle of the first valid pulse."""
-    times = table["time"]
-    valid = column(table, "valid")
-    rises = crossings(times, valid, threshold, rising=True)
-    if not rises:
-        raise WaveError("valid never rises")
-    falls = [t for t in crossings(times, valid, threshold, rising=False) if t > rises[0]]
-    if not falls:
-        raise WaveError("valid never falls after rising")
-    middle = 0.5 * (rises[0] + falls[0])
+# data loads on the eleventh rising clock edge after the sampling instant
+LOAD_EDGE = 11
 
+
+def conversions(table, threshold):
+    """(sampling instant, load edge, next edge) of every conversion whose result loads in the table.
+
+    A sampling instant is a fall of track_p, and its result loads on the eleventh rising
+    clock edge after it.
+    """
+    times = table["time"]
+    samples = crossings(times, column(table, "track_p"), threshold, rising=False)
+    if not samples:
+        raise WaveError("track_p never falls")
+    rises = crossings(times, column(table, "clk"), threshold, rising=True)
+    found = []
+    for sample in samples:
+        after = [t for t in rises if t > sample]
+        if len(after) < LOAD_EDGE + 1:
+            break
+        found.append((sample, after[LOAD_EDGE - 1], after[LOAD_EDGE]))
+    if not found:
+        raise WaveError(f"no result loads after the sampling instant at {samples[0]:.4g} s")
+    return found
+
+
+def load_edges(table, threshold):
+    """Sampling instant, load edge and next edge of the first conversion."""
+    return conversions(table, threshold)[0]
+
+
+def code_at(table, when, threshold):
+    """Code on data9..data0 at one time; a bit between the levels fails."""
+    times = table["time"]
     code = 0
     for bit in range(BITS):
-        level = value_at(times, column(table, f"data{bit}"), middle)
+        level = value_at(times, column(table, f"data{bit}"), when)
         if abs(level - threshold) < 0.25 * threshold:
-            raise WaveError(f"data{bit} is {level:.3f} V, neither 0 nor 1")
+            raise WaveError(f"data{bit} is {level:.3f} V at {when:.4g} s, neither 0 nor 1")
         code |= (level > threshold) << bit
-    return code, middle
+    return code
+
+
+def first_result(table, threshold):
+    """Code in the middle of the cycle after the first result loads, and that time.
+
+    valid is not used, since it stays low for the first results after reset.
+    """
+    _, load, following = load_edges(table, threshold)
+    middle = 0.5 * (load + following)
+    return code_at(table, middle, threshold), middle
 
 
 def code_error(codes_and_ideals):

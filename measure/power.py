@@ -1,6 +1,7 @@
 """Average power drawn from the bench supplies over one conversion."""
 
-from .waves import WaveError, column, crossings
+from .codes import load_edges
+from .waves import WaveError, column
 
 CYCLES = 14
 
@@ -29,8 +30,6 @@ def supplied(table, voltage, current, start, end):
 
 
 def conversion_window(table, threshold, period):
-    """The fourteen clock periods that end where valid first rises."""
-    rises = crossings(table["time"], column(table, "valid"), threshold, rising=True)
-    if not rises:
-        raise WaveError("valid never rises")
-    return rises[0] - CYCLES * period, rises[0]
+    """The fourteen clock periods that end where the first result loads."""
+    _, load, _ = load_edges(table, threshold)
+    return load - CYCLES * period, load

@@ -1,19 +1,13 @@
 """Top-plate extremes during hold and conversion."""
 
-from .waves import WaveError, column, crossings
+from .codes import load_edges
+from .waves import WaveError, column
 
 
 def hold_window(table, threshold):
-    """From the first sampling instant (track_p falls) to the next rise of valid."""
-    times = table["time"]
-    samples = crossings(times, column(table, "track_p"), threshold, rising=False)
-    if not samples:
-        raise WaveError("track_p never falls")
-    start = samples[0]
-    ends = [t for t in crossings(times, column(table, "valid"), threshold, rising=True) if t > start]
-    if not ends:
-        raise WaveError("no valid pulse after the sampling instant")
-    return start, ends[0]
+    """From the first sampling instant (track_p falls) to the clock edge that loads its result."""
+    start, load, _ = load_edges(table, threshold)
+    return start, load
 
 
 def extremes(table, start, end):

@@ -31,7 +31,7 @@ def port_nodes(module):
 
 
 def main(netlist, output):
-    kit = Path(os.environ["PDK_ROOT"]) / STDCELLS
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     orders = pin_orders(kit)
     module = json.loads(Path(netlist).read_text())["modules"]["sar_logic"]
     ports, nets = port_nodes(module)

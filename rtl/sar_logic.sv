@@ -20,6 +20,7 @@ module sar_logic #(
 
     localparam logic [3:0] LAST = 4'd13;
     localparam logic [3:0] PRIME_OPEN = 4'd14;
+    localparam logic [2:0] SETTLING = 3'd7;
 
     // line states: a halves at vref (low), b halves and lsb at ground (high)
     localparam logic [16:0] INITIAL = 17'h1aaaa;
@@ -37,6 +38,7 @@ module sar_logic #(
     logic       clk_n;
     logic       dac_clk;
     logic       data_clk;
+    logic [2:0] settling;
 
     assign clk_n = ~clk;
 
@@ -162,11 +164,21 @@ module sar_logic #(
         else
             data <= {dp[0], dp[2], dp[4], dp[6], dp[8], dp[10], dp[12], dp[14], ~dn[16], comp};
 
+    // first results after reset
+    // The first seven results load data but leave valid low. An input change late in
+    // a long reset kicks vcm through the n array, and vcm needs about seven
+    // conversions (tau near 1.3 us) to come back within 1 lsb after a full-scale one.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            settling <= SETTLING;
+        else if (cycle == LAST && settling != 3'd0)
+            settling <= settling - 3'd1;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             valid <= 1'b0;
         else
-            valid <= cycle == LAST;
+            valid <= cycle == LAST && settling == 3'd0;
 
 endmodule
 

@@ -15,17 +15,30 @@ def write_table(path, names, rows):
     return path
 
 
-def conversion_rows(code, valid_from=100e-9, valid_to=170e-9, step=10e-9, end=250e-9):
+def clock(time, period=10e-9):
+    """Square clock rising at 5 ns + k period, 1 ns edges."""
+    phase = (time - 5e-9) % period
+    if phase < 1e-9:
+        return VDD * phase / 1e-9
+    if phase < 0.5 * period:
+        return VDD
+    if phase < 0.5 * period + 1e-9:
+        return VDD * (1 - (phase - 0.5 * period) / 1e-9)
+    return 0.0
+
+
+def conversion_rows(code, sample=100e-9, load=205e-9, step=0.5e-9, end=260e-9):
+    """track_p falls at sample; data changes from all zeros to code on the clock edge at load."""
     rows, time = [], 0.0
     while time <= end + 1e-15:
-        valid = VDD if valid_from <= time < valid_to else 0.0
-        bits = [VDD if code >> bit & 1 else 0.0 for bit in range(10)]
-        rows.append([time, valid, *bits])
+        track = VDD if time < sample else 0.0
+        bits = [VDD if time >= load and code >> bit & 1 else 0.0 for bit in range(10)]
+        rows.append([time, clock(time), track, 0.0, *bits])
         time += step
     return rows
 
 
-NAMES = ["time", "v(valid)"] + [f"v(data{bit})" for bit in range(10)]
+NAMES = ["time", "v(clk)", "v(track_p)", "v(valid)"] + [f"v(data{bit})" for bit in range(10)]
 
 
 def test_ideal_code_centres():
@@ -50,15 +63,29 @@ def test_ideal_code_rejects_bad_reference():
         ideal_code(math.nan, 1.0)
 
 
-def test_first_result_reads_bit_order(tmp_path):
+def test_first_result_reads_bit_order_after_eleven_edges(tmp_path):
     table = read_table(write_table(tmp_path / "t.txt", NAMES, conversion_rows(0b1000000001)))
     code, middle = first_result(table, VDD / 2)
     assert code == 513
-    assert 100e-9 < middle < 170e-9
+    assert middle == pytest.approx(210.5e-9, abs=0.2e-9)
 
 
-def test_first_result_needs_valid(tmp_path):
-    rows = conversion_rows(5, valid_from=1.0, valid_to=2.0)
+def test_first_result_does_not_read_one_edge_early(tmp_path):
+    rows = conversion_rows(0b0000000110, load=215e-9)
+    table = read_table(write_table(tmp_path / "t.txt", NAMES, rows))
+    code, _ = first_result(table, VDD / 2)
+    assert code == 0
+
+
+def test_first_result_needs_sampling_edge(tmp_path):
+    rows = conversion_rows(5, sample=1.0)
+    table = read_table(write_table(tmp_path / "t.txt", NAMES, rows))
+    with pytest.raises(WaveError):
+        first_result(table, VDD / 2)
+
+
+def test_first_result_needs_the_load_edge(tmp_path):
+    rows = conversion_rows(5, end=200e-9)
     table = read_table(write_table(tmp_path / "t.txt", NAMES, rows))
     with pytest.raises(WaveError):
         first_result(table, VDD / 2)
@@ -67,7 +94,7 @@ def test_first_result_needs_valid(tmp_path):
 def test_first_result_rejects_midlevel_bit(tmp_path):
     rows = conversion_rows(0)
     for row in rows:
-        row[2 + 4] = 0.5
+        row[4 + 4] = 0.5
     table = read_table(write_table(tmp_path / "t.txt", NAMES, rows))
     with pytest.raises(WaveError):
         first_result(table, VDD / 2)
@@ -93,20 +120,20 @@ def test_missing_and_garbled_tables(tmp_path):
 
 
 def top_rows(low_value, high_value):
-    names = ["time", "v(track_p)", "v(valid)", "v(top_p)", "v(top_n)", "v(vdd)"]
+    names = ["time", "v(clk)", "v(track_p)", "v(top_p)", "v(top_n)", "v(vdd)"]
     rows = []
-    for index in range(40):
-        time = index * 10e-9
+    for index in range(600):
+        time = index * 0.5e-9
         track = VDD if time < 50e-9 else 0.0
-        valid = VDD if time >= 300e-9 else 0.0
         top_p, top_n = 0.5, 0.5
-        if index == 20:
+        if index == 200:
             top_p = low_value
-        if index == 25:
+        if index == 250:
             top_n = high_value
-        if index == 2:
+        if index in (20, 400):
             top_p = -0.3
-        rows.append([time, track, valid, top_p, top_n, VDD])
+            top_n = 1.07
+        rows.append([time, clock(time), track, top_p, top_n, VDD])
     return names, rows
 
 
@@ -114,8 +141,8 @@ def test_extremes_inside_hold_window_only(tmp_path):
     names, rows = top_rows(0.002, 1.05)
     table = read_table(write_table(tmp_path / "t.txt", names, rows))
     start, end = hold_window(table, VDD / 2)
-    assert start == pytest.approx(45e-9)
-    assert end == pytest.approx(295e-9)
+    assert start == pytest.approx(49.75e-9, abs=0.1e-9)
+    assert end == pytest.approx(155.5e-9, abs=0.1e-9)
     lowest, margin = extremes(table, start, end)
     assert lowest == pytest.approx(0.002)
     assert margin == pytest.approx(VDD - 1.05)

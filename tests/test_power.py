@@ -41,15 +41,27 @@ def test_missing_current_fails():
         supplied(table(lambda t: -1e-6), "vdd", "i(vvddd)", 0.0, 1e-6)
 
 
-def test_conversion_window_ends_at_first_valid():
-    times = [index * 1e-9 for index in range(1501)]
-    valid = [1.08 if 1200e-9 <= t < 1270e-9 or t >= 1400e-9 else 0.0 for t in times]
-    start, end = conversion_window({"time": times, "v(valid)": valid}, 0.54, PERIOD)
-    assert end == pytest.approx(1200e-9, abs=1.1e-9)
+def edges(track_fall, clock_first, points=3001, step=1e-9):
+    times = [index * step for index in range(points)]
+    half = 0.5 * PERIOD
+
+    def clock(t):
+        if t < clock_first:
+            return 0.0
+        return 1.08 if (t - clock_first) % PERIOD < half else 0.0
+
+    return {"time": times, "v(clk)": [clock(t) for t in times],
+            "v(track_p)": [1.08 if t < track_fall else 0.0 for t in times]}
+
+
+def test_conversion_window_ends_at_the_load_edge():
+    table = edges(track_fall=500.5e-9, clock_first=100.5e-9)
+    start, end = conversion_window(table, 0.54, PERIOD)
+    # rises at 100.5 ns + k period; the first after 500.5 ns is k = 6, the load edge k = 16
+    assert end == pytest.approx(100.5e-9 + 16 * PERIOD, abs=1.1e-9)
     assert end - start == pytest.approx(14 * PERIOD)
 
 
-def test_conversion_window_without_valid_fails():
-    times = [index * 1e-9 for index in range(100)]
+def test_conversion_window_without_sampling_edge_fails():
     with pytest.raises(WaveError):
-        conversion_window({"time": times, "v(valid)": [0.0] * 100}, 0.54, PERIOD)
+        conversion_window(edges(track_fall=1.0, clock_first=100e-9), 0.54, PERIOD)

@@ -1,0 +1,128 @@
+import pytest
+
+from measure.top_plate import extremes, hold_window
+from measure.waves import WaveError
+
+VDD = 1.08
+STEP = 0.5e-9
+NAMES = ("time", "clk", "track_p", "top_p", "top_n", "vdd")
+
+
+def clock(time, period=10e-9):
+    """Rising at 5 ns + k period with 1 ns edges, so its mid-level crossings are at 5.5 ns + k period."""
+    phase = (time - 5e-9) % period
+    if phase < 1e-9:
+        return VDD * phase / 1e-9
+    if phase < 0.5 * period:
+        return VDD
+    if phase < 0.5 * period + 1e-9:
+        return VDD * (1 - (phase - 0.5 * period) / 1e-9)
+    return 0.0
+
+
+def rows(count=500, sample=50e-9):
+    """track_p falls between 49.5 and 50 ns, and the result loads on the clock edge at 155.5 ns."""
+    made = []
+    for index in range(count):
+        time = index * STEP
+        made.append({"time": time, "clk": clock(time), "track_p": VDD if time < sample else 0.0,
+                     "top_p": 0.5, "top_n": 0.5, "vdd": VDD})
+    return made
+
+
+def at(made, time):
+    return made[round(time / STEP)]
+
+
+def table(made, names=NAMES):
+    return {name: [row[name] for row in made] for name in names}
+
+
+def window(made):
+    data = table(made)
+    return data, hold_window(data, VDD / 2)
+
+
+def test_window_runs_from_sampling_edge_to_load_edge():
+    _, (start, end) = window(rows())
+    assert start == pytest.approx(49.75e-9, abs=1e-12)
+    assert end == pytest.approx(155.5e-9, abs=1e-12)
+
+
+def test_known_extremes_inside_window_only():
+    made = rows()
+    at(made, 20e-9).update(top_p=-0.2, top_n=1.2)
+    at(made, 200e-9).update(top_p=-0.1, top_n=1.1)
+    at(made, 80e-9).update(top_p=0.004)
+    at(made, 120e-9).update(top_n=1.03)
+    data, (start, end) = window(made)
+    lowest, margin = extremes(data, start, end)
+    assert lowest == pytest.approx(0.004)
+    assert margin == pytest.approx(VDD - 1.03)
+
+
+@pytest.mark.parametrize("low, high", [("top_p", "top_n"), ("top_n", "top_p")])
+def test_either_plate_sets_either_extreme(low, high):
+    made = rows()
+    at(made, 60e-9).update({low: 0.012, high: 0.9})
+    at(made, 70e-9).update({low: 0.02, high: 0.95})
+    at(made, 100e-9).update({high: 1.01, low: 0.6})
+    at(made, 110e-9).update({high: 0.98, low: 0.03})
+    data, (start, end) = window(made)
+    lowest, margin = extremes(data, start, end)
+    assert lowest == pytest.approx(0.012)
+    assert margin == pytest.approx(VDD - 1.01)
+
+
+def test_margin_uses_vdd_at_the_same_instant():
+    made = rows()
+    at(made, 90e-9).update(top_n=1.0, vdd=1.03)
+    at(made, 95e-9).update(top_p=1.02)
+    data, (start, end) = window(made)
+    assert extremes(data, start, end)[1] == pytest.approx(0.03)
+
+
+def test_window_ends_on_the_eleventh_edge():
+    made = rows()
+    at(made, 150e-9)["top_p"] = 0.007
+    at(made, 160e-9)["top_p"] = 0.001
+    data, (start, end) = window(made)
+    assert extremes(data, start, end)[0] == pytest.approx(0.007)
+
+
+def test_rising_track_edge_is_not_a_sampling_instant():
+    made = rows()
+    for row in made:
+        if row["time"] < 20e-9:
+            row["track_p"] = 0.0
+    at(made, 30e-9)["top_p"] = -0.05
+    data, (start, end) = window(made)
+    assert start == pytest.approx(49.75e-9, abs=1e-12)
+    assert extremes(data, start, end)[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("missing", ["track_p", "clk"])
+def test_missing_edge_column_fails(missing):
+    with pytest.raises(WaveError):
+        hold_window(table(rows(), [name for name in NAMES if name != missing]), VDD / 2)
+
+
+@pytest.mark.parametrize("missing", ["top_p", "top_n", "vdd"])
+def test_missing_plate_or_supply_column_fails(missing):
+    with pytest.raises(WaveError):
+        extremes(table(rows(), [name for name in NAMES if name != missing]), 50e-9, 150e-9)
+
+
+def test_no_sampling_edge_fails():
+    with pytest.raises(WaveError):
+        hold_window(table(rows(sample=1.0)), VDD / 2)
+
+
+def test_table_ending_before_the_load_edge_fails():
+    with pytest.raises(WaveError):
+        hold_window(table(rows(count=300)), VDD / 2)
+
+
+def test_window_without_samples_fails():
+    with pytest.raises(WaveError):
+        extremes(table(rows()), 50.1e-9, 50.4e-9)
