@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-COSIM := build/cosim/sar_logic_cosim.vvp
+COSIM := build/cosim/sar_logic_cosim.so
 SYNTH := build/synth/sar_logic.spice
 ARRAY := circuits/cdac.spice
 
@@ -16,9 +16,15 @@ cosim: $(COSIM)
 
 synth: $(SYNTH)
 
+# vlnggen names its output after the first source ending in .v; latches keep their
+# nonblocking assignments, so COMBDLY is off
 $(COSIM): rtl/sar_logic.sv rtl/sar_logic_cosim.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s sar_logic_cosim $^
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cp rtl/sar_logic_cosim.sv $(dir $@)sar_logic_cosim.v
+	cp rtl/sar_logic.sv $(dir $@)sar_logic.v
+	cd $(dir $@) && ngspice vlnggen -- -sv -Wno-COMBDLY --top-module sar_logic_cosim \
+		sar_logic_cosim.v sar_logic.v > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
+	test -f $@
 
 $(SYNTH): rtl/sar_logic.sv rtl/synth.tcl rtl/netlist_spice.py
 	mkdir -p $(dir $@)

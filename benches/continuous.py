@@ -34,13 +34,13 @@ HEADER = f"""* typical corner
 .param vref=1.0
 """
 
-VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk")}
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk", "rst_n")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
 VECTORS.update(track_p="v(xadc.track_p)", vcm="v(xadc.vcm)", top_n="v(xadc.xcore.top_n)")
 
 
 def main(folder):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(HEADER)
     (folder / "cells.spice").write_text(

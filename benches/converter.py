@@ -12,6 +12,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 DATA = " ".join(f"data{bit}" for bit in range(10))
+SAMPLED_BOTTOMS = [f"n{line}" for line in range(17)] + [f"p{line}" for line in range(12, 17)]
 
 SOURCES = """
 .param logic_supply = {vdd}
@@ -27,13 +28,21 @@ Rvdd vdd_source vdd 1
 Vvddd vddd_source 0 {vdd}
 Rvddd vddd_source vddd 1
 
-* clock and reset; the first rising edge comes after the release
+* clock and reset; reset is asserted 1 ns into the run, as at power-on, since the
+* co-simulated flip-flops are reset by its edge, and the first rising clock edge
+* comes after the release
 Vclk clk_source 0 pulse(0 {vdd} {clock_delay}n 1n 1n {clock_high}n {period}n)
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 {release}n 0 {release_end}n {vdd})
+Vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {release}n 0 {release_end}n {vdd})
 Rrst rst_source rst_n 50
 
 Xadc vin vref clk rst_n {data} valid vdd vddd 0 adc
+
+* The logic's outputs are all low at the operating point and reach their reset state
+* a few ns into the run. The plates that float until then start at their tracking
+* values, so that reset moves no charge onto vcm.
+.ic v(xadc.xcore.top_p)={vin} v(xadc.xcore.top_n)={mid}
+.ic {bottoms}
 
 * loads of the outputs
 Xload_valid valid_out valid vddd 0 sg13g2_buf_1
@@ -74,7 +83,8 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0):
     text = [title]
     text += [f".include {path}" for path in includes]
     text.append(SOURCES.format(
-        vin=f"{vin:.9g}", vref=f"{vref:.9g}", vdd=f"{vdd:.9g}", data=DATA,
+        vin=f"{vin:.9g}", vref=f"{vref:.9g}", vdd=f"{vdd:.9g}", data=DATA, mid=f"{0.5 * vref:.9g}",
+        bottoms=" ".join(f"v(xadc.xcore.xdac.b{line})={vin:.9g}" for line in SAMPLED_BOTTOMS),
         clock_delay=f"{release_ns + 0.5 * PERIOD_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
         period=f"{PERIOD_NS:.4f}", release=f"{release_ns:.4f}", release_end=f"{release_ns + 1:.4f}"))
     lets = "\n".join(f"let {name} = {saved}" for name, saved in vectors.items() if name != saved)
@@ -84,11 +94,11 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0):
 
 
 def link_cosim(folder):
-    """Link the compiled logic into folder; ngspice lowers the case of sim_args paths."""
-    compiled = ROOT / "build/cosim/sar_logic_cosim.vvp"
+    """Link the compiled logic into folder; ngspice lowers the case of the model path."""
+    compiled = ROOT / "build/cosim/sar_logic_cosim.so"
     if not compiled.is_file():
         raise SystemExit(f"{compiled} is missing: run make cosim")
-    link = Path(folder) / "sar_logic_cosim.vvp"
+    link = Path(folder) / "sar_logic_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(compiled)
 

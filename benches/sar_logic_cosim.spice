@@ -21,7 +21,7 @@ Alogic [clk_digital rst_n_digital comp_digital]
 + dn6_digital dn5_digital dn4_digital dn3_digital dn2_digital dn1_digital dn0_digital
 + data9_digital data8_digital data7_digital data6_digital data5_digital data4_digital
 + data3_digital data2_digital data1_digital data0_digital valid_digital ] logic_model
-.model logic_model d_cosim simulation="ivlng" sim_args=["sar_logic_cosim.vvp"]
+.model logic_model d_cosim simulation="./sar_logic_cosim.so"
 
 * outputs to analog; a kit buffer on vddd gives each line its real edges and drive
 Aout [track_p_digital track_n_digital track_bottom_digital drive_digital lift_digital

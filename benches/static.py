@@ -10,9 +10,9 @@ from measure import static
 # code centres of the ideal floor transfer, mV
 INPUTS_MV = (0.0, 3.418, 250.488, 499.512, 500.488, 749.512, 996.582, 1000.0)
 
-VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk")}
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk", "rst_n")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
-VECTORS.update(track_p="v(xadc.track_p)", top_p="v(xadc.xcore.top_p)",
+VECTORS.update(track_p="v(xadc.track_p)", gate_p="v(xadc.xcore.gate_p)", top_p="v(xadc.xcore.top_p)",
                top_n="v(xadc.xcore.top_n)", vcm="v(xadc.vcm)")
 
 

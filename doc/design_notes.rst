@@ -11,3 +11,77 @@ The static bench first ran its eight inputs as eight transients in one ngspice r
 (d_cosim warned of 0 co-simulator ports), because the Verilog simulation cannot be started
 twice in one process. Each static input is now its own ngspice run, written and started by
 the command bench.
+
+Comparator tail headroom at slow
+--------------------------------
+
+At slow, -20 C and 1.08 V the preamp tail sat 102 mV above ground, and the lowest of 30
+mismatch samples fell to 99 mV, under the 0.1 V budget. The bias resistor was lengthened from
+420 um to 480 um, which lowers the tail current by about a tenth. The tail now stays above
+104 mV in every sample. The input pair was left alone, since a wider pair adds top-plate
+capacitance and moves the gain balance of the array.
+
+Comparator decision after the bias change
+-----------------------------------------
+
+The lower tail current raised the preamp outputs and weakened the latch input devices, and the
+decision at 1 mV and slow went from 4.1 ns to 6.1 ns. The load resistors were lengthened from
+200 um to 220 um, which brings the output drop back near 0.65 V and the decision back to 4.2 ns.
+
+Comparator delay bench window
+-----------------------------
+
+The delay bench stopped 18 ns after the clock edge that it measured from, so a slow comparator
+voided the run instead of failing the row. The bench now runs to the end of the evaluation
+phase. A comparator that has not decided by then gets the phase length as its figure, which
+fails the row.
+
+Leakage in the DNL bench
+------------------------
+
+At fast and 85 C the off pull-up devices of the drivers couple about 5e-5 of the AC on vref
+onto every bottom plate held at ground, which made the small lines read up to 3 % heavy and
+the DNL 0.44 LSB against 0.18 LSB at typical for the same seed. A run with every bottom at
+ground is now subtracted from each line's share.
+
+Floating top plates in the DNL bench
+------------------------------------
+
+The operating point of the array with both top plates on off switches failed gmin and source
+stepping, and the fallback gave shares that moved by up to 8e-6 between runs. Two 10 GOhm
+bleeds hold the plates near 0.5 V, as in a conversion, and the operating point converges at
+once. Their effect on the shares is below 1e-9.
+
+Stale results in the DNL bench
+------------------------------
+
+A failed AC run would have left the previous run's vectors for wrdata to write. Every run is
+now followed by destroying its plot, so a failure leaves no table and the bench stops.
+
+Icarus co-simulation stalled
+----------------------------
+
+With the logic co-simulated in Icarus (d_cosim with ivlng), every converter transient
+stalled at its first time point. ngspice's main thread spun in the shim's step function while
+the vvp thread waited in its time-advance callback. A four-bit counter ran through the same
+shim, the logic did not, and cutting single constructs out of the logic (latches, clock gates,
+the asynchronous set) did not isolate a cause. The logic is now co-simulated with Verilator,
+built by ngspice's vlnggen script, which also runs without a thread of its own.
+
+Output vectors wider than 32 bits
+---------------------------------
+
+The first Verilator build gave the logic one 51-bit output vector, and bits 32 to 50 came out
+as copies of bits 0 to 18. The ngspice shim tests each output bit with a shift of an int,
+which wraps above 31. The wrapper now has two output vectors of 26 and 25 bits, and their
+order in the model matches the Icarus reference run bit for bit at eight instants.
+
+Reset of the co-simulated flip-flops
+------------------------------------
+
+Verilator evaluates an asynchronous reset on its edge, so a reset that was low from the
+operating point on left every flip-flop at zero instead of its reset value. The benches now
+assert rst_n 1 ns into the run. The logic outputs are all low at the operating point, where
+the plates on open switches floated to about 0.24 V, and closing the switches at reset then
+pulled vcm down by 134 mV, which takes microseconds to recover. The benches now give those
+plates their tracking values as initial conditions, and reset moves vcm by about 1 mV.

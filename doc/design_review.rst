@@ -79,13 +79,18 @@ table says so, and the item is on the pending list.
        at 0 V input. Benches that start from tracking could not see it.
      - Breaks the static code error in use
      - top_n closes at the rising edge of k = 1, after the N bottoms follow VIN. With a constant
-       input the top_n charge then returns exactly to its sampled value.
-     - The logic sequence is checked in simulation. A continuous-conversion run in which vcm
-       repeats from one sampling instant to the next is not yet run.
+       input the N top plate then returns to its sampled charge, and vcm sees only the switch
+       and bootstrap charge of each cycle.
+     - ``make continuous``: six conversions of 0 V in a row at typical, printing vcm at each
+       sampling instant and each code. Its result is in the datasheet.
    * - S2
      - After a long reset the boost capacitors have leaked, and the first conversion sampled
-       through nearly-off switches, about 50 LSB high, with valid asserted.
-     - Wrong first result after reset
+       through nearly-off switches, about 50 LSB high, with valid asserted. The next results
+       still carried the vcm error of the input change.
+     - Wrong first results after reset
      - After the release of rst_n the logic opens every switch for two priming cycles, so each
-       bootstrap recharges before the first sampling instant.
-     - A long reset with an input change late in the reset is not yet run.
+       bootstrap recharges before the first sampling instant. valid stays low for the first
+       seven results, while vcm recovers from the charge of any input change made during the
+       reset (tau near 1.3 us, seven conversions to within 1 LSB after a full-scale change).
+     - The logic's valid suppression is seen in the static and whole runs, whose first result
+       loads with valid low. A long reset with an input change late in it is not yet run.

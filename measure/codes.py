@@ -19,17 +19,36 @@ def ideal_code(vin, vref):
 LOAD_EDGE = 11
 
 
+def sampling_instants(table, threshold):
+    """Falls of track_p that end a track after the release of rst_n.
+
+    The switches track through reset and open for two priming cycles after its release, so
+    the fall that starts the priming is not a sampling instant.
+    """
+    times = table["time"]
+    releases = crossings(times, column(table, "rst_n"), threshold, rising=True)
+    if not releases:
+        raise WaveError("rst_n is never released")
+    track = column(table, "track_p")
+    rises = [t for t in crossings(times, track, threshold, rising=True) if t > releases[0]]
+    falls = crossings(times, track, threshold, rising=False)
+    instants = []
+    for rise in rises:
+        after = [t for t in falls if t > rise]
+        if after and after[0] not in instants:
+            instants.append(after[0])
+    if not instants:
+        raise WaveError("track_p never ends a track after the release of rst_n")
+    return instants
+
+
 def conversions(table, threshold):
     """(sampling instant, load edge, next edge) of every conversion whose result loads in the table.
 
-    A sampling instant is a fall of track_p, and its result loads on the eleventh rising
-    clock edge after it.
+    A result loads on the eleventh rising clock edge after its sampling instant.
     """
-    times = table["time"]
-    samples = crossings(times, column(table, "track_p"), threshold, rising=False)
-    if not samples:
-        raise WaveError("track_p never falls")
-    rises = crossings(times, column(table, "clk"), threshold, rising=True)
+    samples = sampling_instants(table, threshold)
+    rises = crossings(table["time"], column(table, "clk"), threshold, rising=True)
     found = []
     for sample in samples:
         after = [t for t in rises if t > sample]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .codes import code_error, first_result, ideal_code
 from .top_plate import extremes, hold_window
-from .waves import column, read_table
+from .waves import column, read_table, value_at
 
 INPUTS = 8
 
@@ -22,14 +22,15 @@ def main(folder):
         vdd = column(table, "vdd")[0]
         vin = column(table, "vin_source")[0]
         vref = column(table, "vref_source")[0]
-        code, _ = first_result(table, 0.5 * vdd)
+        code, middle = first_result(table, 0.5 * vdd)
+        valid = value_at(table["time"], column(table, "valid"), middle) > 0.5 * vdd
         ideal = ideal_code(vin, vref)
         pairs.append((code, ideal))
         lowest, margin = extremes(table, *hold_window(table, 0.5 * vdd))
         lows.append(lowest)
         margins.append(margin)
         print(f"vin {vin * 1e3:9.3f} mV  code {code:4d}  ideal {ideal:4d}  "
-              f"top low {lowest * 1e3:8.3f} mV  below vdd {margin * 1e3:8.3f} mV")
+              f"top low {lowest * 1e3:8.3f} mV  below vdd {margin * 1e3:8.3f} mV  valid {int(valid)}")
 
     print(f"code_error_lsb = {code_error(pairs)}")
     print(f"top_low_mv = {min(lows) * 1e3:.4f}")

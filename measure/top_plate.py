@@ -1,13 +1,22 @@
 """Top-plate extremes during hold and conversion."""
 
 from .codes import load_edges
-from .waves import WaveError, column
+from .waves import WaveError, column, crossings
 
 
 def hold_window(table, threshold):
-    """From the first sampling instant (track_p falls) to the clock edge that loads its result."""
-    start, load, _ = load_edges(table, threshold)
-    return start, load
+    """From the opening of the P top switch to the clock edge that loads the first result.
+
+    The switch opens where its bootstrapped gate (gate_p) falls through threshold after the
+    sampling instant. Until then the plate still follows the input node, whose coupled
+    glitches are not part of the hold.
+    """
+    sample, load, _ = load_edges(table, threshold)
+    opens = [t for t in crossings(table["time"], column(table, "gate_p"), threshold, rising=False)
+             if sample <= t < load]
+    if not opens:
+        raise WaveError("gate_p does not fall between the sampling instant and the load edge")
+    return opens[0], load
 
 
 def extremes(table, start, end):

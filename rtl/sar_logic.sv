@@ -138,7 +138,7 @@ module sar_logic #(
                 dp[16] <= 1'b0;
         end else begin
             for (int step = 1; step <= 8; step++)
-                if (next_cycle == 4 + step) begin
+                if (next_cycle == 4'(4 + step)) begin
                     if (comp) begin
                         dp[2 * step - 2] <= 1'b1;
                         dn[2 * step - 1] <= 1'b0;

@@ -1,9 +1,12 @@
 `timescale 1ns / 1ps
 
-// d_cosim needs one input vector and one output vector
+// ports come as vectors, since a d_cosim model built by Verilator has its ports
+// reordered, and no vector is wider than 32 bits, since the ngspice shim tests
+// each output bit with an int shift
 module sar_logic_cosim (
     input  logic [2:0]  inputs,
-    output logic [50:0] outputs
+    output logic [25:0] outputs_analog,
+    output logic [24:0] outputs_digital
 );
 
     logic        track_p;
@@ -33,6 +36,7 @@ module sar_logic_cosim (
         .valid       (valid)
     );
 
-    assign outputs = {track_p, track_n, track_bottom, drive, lift, comp_clk, dp, dn, data, valid};
+    assign outputs_analog = {track_p, track_n, track_bottom, drive, lift, comp_clk, dp, dn[16:14]};
+    assign outputs_digital = {dn[13:0], data, valid};
 
 endmodule

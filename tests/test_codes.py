@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.codes import code_error, first_result, ideal_code
+from measure.codes import code_error, conversions, first_result, ideal_code
 from measure.top_plate import extremes, hold_window
 from measure.waves import WaveError, read_table
 
@@ -31,14 +31,15 @@ def conversion_rows(code, sample=100e-9, load=205e-9, step=0.5e-9, end=260e-9):
     """track_p falls at sample; data changes from all zeros to code on the clock edge at load."""
     rows, time = [], 0.0
     while time <= end + 1e-15:
-        track = VDD if time < sample else 0.0
+        track = VDD if time < 20e-9 or 30e-9 <= time < sample else 0.0
+        reset = VDD if time >= 10e-9 else 0.0
         bits = [VDD if time >= load and code >> bit & 1 else 0.0 for bit in range(10)]
-        rows.append([time, clock(time), track, 0.0, *bits])
+        rows.append([time, clock(time), reset, track, 0.0, *bits])
         time += step
     return rows
 
 
-NAMES = ["time", "v(clk)", "v(track_p)", "v(valid)"] + [f"v(data{bit})" for bit in range(10)]
+NAMES = ["time", "v(clk)", "v(rst_n)", "v(track_p)", "v(valid)"] + [f"v(data{bit})" for bit in range(10)]
 
 
 def test_ideal_code_centres():
@@ -94,7 +95,7 @@ def test_first_result_needs_the_load_edge(tmp_path):
 def test_first_result_rejects_midlevel_bit(tmp_path):
     rows = conversion_rows(0)
     for row in rows:
-        row[4 + 4] = 0.5
+        row[5 + 4] = 0.5
     table = read_table(write_table(tmp_path / "t.txt", NAMES, rows))
     with pytest.raises(WaveError):
         first_result(table, VDD / 2)
@@ -120,11 +121,13 @@ def test_missing_and_garbled_tables(tmp_path):
 
 
 def top_rows(low_value, high_value):
-    names = ["time", "v(clk)", "v(track_p)", "v(top_p)", "v(top_n)", "v(vdd)"]
+    names = ["time", "v(clk)", "v(rst_n)", "v(track_p)", "v(gate_p)", "v(top_p)", "v(top_n)", "v(vdd)"]
     rows = []
     for index in range(600):
         time = index * 0.5e-9
-        track = VDD if time < 50e-9 else 0.0
+        track = VDD if time < 20e-9 or 30e-9 <= time < 50e-9 else 0.0
+        gate = VDD if time < 21e-9 or 31e-9 <= time < 51e-9 else 0.0
+        reset = VDD if time >= 10e-9 else 0.0
         top_p, top_n = 0.5, 0.5
         if index == 200:
             top_p = low_value
@@ -133,7 +136,7 @@ def top_rows(low_value, high_value):
         if index in (20, 400):
             top_p = -0.3
             top_n = 1.07
-        rows.append([time, clock(time), track, top_p, top_n, VDD])
+        rows.append([time, clock(time), reset, track, gate, top_p, top_n, VDD])
     return names, rows
 
 
@@ -141,7 +144,7 @@ def test_extremes_inside_hold_window_only(tmp_path):
     names, rows = top_rows(0.002, 1.05)
     table = read_table(write_table(tmp_path / "t.txt", names, rows))
     start, end = hold_window(table, VDD / 2)
-    assert start == pytest.approx(49.75e-9, abs=0.1e-9)
+    assert start == pytest.approx(50.75e-9, abs=0.1e-9)
     assert end == pytest.approx(155.5e-9, abs=0.1e-9)
     lowest, margin = extremes(table, start, end)
     assert lowest == pytest.approx(0.002)
@@ -150,8 +153,30 @@ def test_extremes_inside_hold_window_only(tmp_path):
 
 def test_extremes_see_both_plates_in_either_role(tmp_path):
     names, rows = top_rows(0.002, 1.05)
-    swapped = [[r[0], r[1], r[2], r[4], r[3], r[5]] for r in rows]
+    swapped = [[*r[:5], r[6], r[5], r[7]] for r in rows]
     table = read_table(write_table(tmp_path / "t.txt", names, swapped))
     lowest, margin = extremes(table, *hold_window(table, VDD / 2))
     assert lowest == pytest.approx(0.002)
     assert margin == pytest.approx(VDD - 1.05)
+
+
+def test_conversions_list_every_track_end_after_release(tmp_path):
+    rows = conversion_rows(0, end=400e-9)
+    for row in rows:
+        time = row[0]
+        if 140e-9 <= time < 170e-9:
+            row[3] = VDD
+    table = read_table(write_table(tmp_path / "t.txt", NAMES, rows))
+    found = conversions(table, VDD / 2)
+    assert [sample for sample, _, _ in found] == pytest.approx([100e-9, 170e-9], abs=0.3e-9)
+    assert [round(load * 1e9, 2) for _, load, _ in found] == [205.5, 275.5]
+    assert [round(following * 1e9, 2) for _, _, following in found] == [215.5, 285.5]
+
+
+def test_conversions_need_a_release(tmp_path):
+    rows = conversion_rows(0)
+    for row in rows:
+        row[2] = 0.0
+    table = read_table(write_table(tmp_path / "t.txt", NAMES, rows))
+    with pytest.raises(WaveError):
+        conversions(table, VDD / 2)

@@ -51,7 +51,8 @@ def edges(track_fall, clock_first, points=3001, step=1e-9):
         return 1.08 if (t - clock_first) % PERIOD < half else 0.0
 
     return {"time": times, "v(clk)": [clock(t) for t in times],
-            "v(track_p)": [1.08 if t < track_fall else 0.0 for t in times]}
+            "v(rst_n)": [1.08 if t >= 50e-9 else 0.0 for t in times],
+            "v(track_p)": [1.08 if t < 200e-9 or 300e-9 <= t < track_fall else 0.0 for t in times]}
 
 
 def test_conversion_window_ends_at_the_load_edge():

@@ -9,7 +9,7 @@ from measure.waves import WaveError
 VDD = 1.08
 STEP = 0.5e-9
 INPUTS_MV = (0.0, 3.418, 250.488, 499.512, 500.488, 749.512, 996.582, 1000.0)
-NAMES = (["time", "v(clk)", "v(track_p)", "v(vdd)", "v(vin_source)", "v(vref_source)",
+NAMES = (["time", "v(clk)", "v(rst_n)", "v(track_p)", "v(gate_p)", "v(valid)", "v(vdd)", "v(vin_source)", "v(vref_source)",
           "v(top_p)", "v(top_n)"] + [f"v(data{bit})" for bit in range(10)])
 
 
@@ -25,15 +25,17 @@ def clock(time, period=10e-9):
 
 
 def write_conversion(path, vin, code, vref=1.0, low=0.25, high=0.8):
-    """track_p falls at 50 ns and code loads at 155.5 ns; top_p dips to low and top_n peaks at high."""
+    """rst_n rises at 10 ns, track_p falls at 50 ns after priming, and code loads at 155.5 ns; top_p dips to low and top_n peaks at high."""
     lines = [" ".join(NAMES)]
     for index in range(400):
         time = index * STEP
-        track = VDD if time < 50e-9 else 0.0
+        track = VDD if time < 20e-9 or 30e-9 <= time < 50e-9 else 0.0
+        gate = VDD if time < 21e-9 or 31e-9 <= time < 51e-9 else 0.0
+        reset = VDD if time >= 10e-9 else 0.0
         top_p = low if index == 160 else 0.5
         top_n = high if index == 240 else 0.5
         bits = [VDD if time >= 156e-9 and code >> bit & 1 else 0.0 for bit in range(10)]
-        row = [time, clock(time), track, VDD, vin, vref, top_p, top_n, *bits]
+        row = [time, clock(time), reset, track, gate, 0.0, VDD, vin, vref, top_p, top_n, *bits]
         lines.append(" ".join(f"{value:.9e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
 

@@ -5,7 +5,7 @@ from measure.waves import WaveError
 
 VDD = 1.08
 STEP = 0.5e-9
-NAMES = ("time", "clk", "track_p", "top_p", "top_n", "vdd")
+NAMES = ("time", "clk", "rst_n", "track_p", "gate_p", "top_p", "top_n", "vdd")
 
 
 def clock(time, period=10e-9):
@@ -20,12 +20,20 @@ def clock(time, period=10e-9):
     return 0.0
 
 
+def tracking(time, sample, delay=0.0):
+    """Reset until 10 ns, priming from 20 to 30 ns, then a track that ends at sample."""
+    time -= delay
+    return VDD if time < 20e-9 or 30e-9 <= time < sample else 0.0
+
+
 def rows(count=500, sample=50e-9):
-    """track_p falls between 49.5 and 50 ns, and the result loads on the clock edge at 155.5 ns."""
+    """track_p falls between 49.5 and 50 ns and gate_p 1 ns later, between 50.5 and 51 ns;
+    the result loads on the clock edge at 155.5 ns."""
     made = []
     for index in range(count):
         time = index * STEP
-        made.append({"time": time, "clk": clock(time), "track_p": VDD if time < sample else 0.0,
+        made.append({"time": time, "clk": clock(time), "rst_n": VDD if time >= 10e-9 else 0.0,
+                     "track_p": tracking(time, sample), "gate_p": tracking(time, sample, 1e-9),
                      "top_p": 0.5, "top_n": 0.5, "vdd": VDD})
     return made
 
@@ -43,9 +51,9 @@ def window(made):
     return data, hold_window(data, VDD / 2)
 
 
-def test_window_runs_from_sampling_edge_to_load_edge():
+def test_window_runs_from_switch_opening_to_load_edge():
     _, (start, end) = window(rows())
-    assert start == pytest.approx(49.75e-9, abs=1e-12)
+    assert start == pytest.approx(50.75e-9, abs=1e-12)
     assert end == pytest.approx(155.5e-9, abs=1e-12)
 
 
@@ -90,18 +98,22 @@ def test_window_ends_on_the_eleventh_edge():
     assert extremes(data, start, end)[0] == pytest.approx(0.007)
 
 
-def test_rising_track_edge_is_not_a_sampling_instant():
+def test_priming_fall_is_not_a_sampling_instant():
     made = rows()
-    for row in made:
-        if row["time"] < 20e-9:
-            row["track_p"] = 0.0
-    at(made, 30e-9)["top_p"] = -0.05
+    at(made, 25e-9)["top_p"] = -0.05
     data, (start, end) = window(made)
-    assert start == pytest.approx(49.75e-9, abs=1e-12)
+    assert start == pytest.approx(50.75e-9, abs=1e-12)
     assert extremes(data, start, end)[0] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("missing", ["track_p", "clk"])
+def test_plate_before_the_switch_opens_is_not_held():
+    made = rows()
+    at(made, 50.5e-9)["top_p"] = -0.01
+    data, (start, end) = window(made)
+    assert extremes(data, start, end)[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("missing", ["track_p", "clk", "rst_n", "gate_p"])
 def test_missing_edge_column_fails(missing):
     with pytest.raises(WaveError):
         hold_window(table(rows(), [name for name in NAMES if name != missing]), VDD / 2)
