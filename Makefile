@@ -1,4 +1,4 @@
-# build, default conversion and tests; needs ngspice, iverilog, yosys and signoff on PATH
+# build, default conversion and tests; needs ngspice, verilator, yosys and signoff on PATH
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
@@ -8,7 +8,7 @@ COSIM := build/cosim/sar_logic_cosim.so
 SYNTH := build/synth/sar_logic.spice
 ARRAY := circuits/cdac.spice
 
-.PHONY: all cosim synth check-array sim continuous test clean
+.PHONY: all cosim synth check-array sim continuous long-reset test clean
 
 all: cosim synth
 
@@ -42,6 +42,10 @@ sim: all
 # six conversions of 0 V in a row at typical, about half an hour on one thread
 continuous: cosim
 	$(PYTHON) benches/continuous.py build/continuous
+
+# release after a long reset with a late input change, about half an hour on one thread
+long-reset: cosim
+	$(PYTHON) benches/long_reset.py build/long_reset
 
 test: all check-array
 	$(PYTHON) -m pytest -q tests

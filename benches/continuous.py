@@ -52,7 +52,7 @@ def main(folder):
     # release, two priming cycles, three to the first sampling instant, then the conversions
     stop = 60 + (19 + 14 * (CONVERSIONS - 1)) * PERIOD_NS
     run(folder, [("continuous", deck(f"continuous conversion at {INPUT_V} V", ROOT / "benches/sar_logic_cosim.spice",
-                                     INPUT_V, stop, "continuous.txt", VECTORS))], jobs=1)
+                                     INPUT_V, stop, "continuous.txt", VECTORS, reset_edge=True))], jobs=1)
 
     table = read_table(folder / "continuous.txt")
     threshold = 0.5 * column(table, "vdd")[0]

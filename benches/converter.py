@@ -12,7 +12,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 DATA = " ".join(f"data{bit}" for bit in range(10))
-SAMPLED_BOTTOMS = [f"n{line}" for line in range(17)] + [f"p{line}" for line in range(12, 17)]
+SAMPLED_BOTTOMS = [f"n{line}" for line in range(17)] + [f"p{line}" for line in range(12, 17)] + ["pbalance"]
 
 SOURCES = """
 .param logic_supply = {vdd}
@@ -28,12 +28,10 @@ Rvdd vdd_source vdd 1
 Vvddd vddd_source 0 {vdd}
 Rvddd vddd_source vddd 1
 
-* clock and reset; reset is asserted 1 ns into the run, as at power-on, since the
-* co-simulated flip-flops are reset by its edge, and the first rising clock edge
-* comes after the release
+* clock and reset; the first rising clock edge comes after the release
 Vclk clk_source 0 pulse(0 {vdd} {clock_delay}n 1n 1n {clock_high}n {period}n)
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {release}n 0 {release_end}n {vdd})
+Vrst rst_source 0 pwl({reset})
 Rrst rst_source rst_n 50
 
 Xadc vin vref clk rst_n {data} valid vdd vddd 0 adc
@@ -49,13 +47,16 @@ Xload_valid valid_out valid vddd 0 sg13g2_buf_1
 """
 
 CONTROL = """
+* the step is left to the truncation error past 1 ns, which halves the time points
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save {saves}
-tran 0.1n {stop}n
+tran 0.1n {stop}n 0 1n
 {lets}
 wrdata {table} {vectors}
 .endc
@@ -70,10 +71,12 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0):
+def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge=False):
     """Deck text: signoff's header and cells, the converter, the board and the run.
 
-    vectors maps each table column to what ngspice saves for it.
+    vectors maps each table column to what ngspice saves for it. The co-simulated logic
+    is reset by an edge of rst_n, not by its level, so with reset_edge rst_n starts high
+    and is asserted 1 ns into the run, as at power-on.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
@@ -86,11 +89,17 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0):
         vin=f"{vin:.9g}", vref=f"{vref:.9g}", vdd=f"{vdd:.9g}", data=DATA, mid=f"{0.5 * vref:.9g}",
         bottoms=" ".join(f"v(xadc.xcore.xdac.b{line})={vin:.9g}" for line in SAMPLED_BOTTOMS),
         clock_delay=f"{release_ns + 0.5 * PERIOD_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
-        period=f"{PERIOD_NS:.4f}", release=f"{release_ns:.4f}", release_end=f"{release_ns + 1:.4f}"))
+        period=f"{PERIOD_NS:.4f}", reset=reset_pwl(vdd, release_ns, reset_edge)))
     lets = "\n".join(f"let {name} = {saved}" for name, saved in vectors.items() if name != saved)
     text.append(CONTROL.format(saves=" ".join(vectors.values()), stop=f"{stop_ns:.1f}", lets=lets,
                                table=table, vectors=" ".join(vectors)))
     return "\n".join(text)
+
+
+def reset_pwl(vdd, release_ns, edge):
+    points = [(0.0, vdd), (1.0, vdd), (1.1, 0.0)] if edge else [(0.0, 0.0)]
+    points += [(release_ns, 0.0), (release_ns + 1, vdd)]
+    return " ".join(f"{time:.4f}n {level:.9g}" for time, level in points)
 
 
 def link_cosim(folder):
@@ -103,7 +112,7 @@ def link_cosim(folder):
     link.symlink_to(compiled)
 
 
-def run(folder, decks, jobs=4):
+def run(folder, decks, jobs=2):
     """Run each (name, text) deck in folder with ngspice; fail on any error."""
     folder = Path(folder)
     spiceinit(folder)

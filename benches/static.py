@@ -22,7 +22,7 @@ def main():
     stop = 60 + 19 * PERIOD_NS
     decks = [(f"static_{index}",
               deck(f"static conversion at {millivolts} mV", logic, millivolts * 1e-3, stop,
-                   f"static_{index}.txt", VECTORS))
+                   f"static_{index}.txt", VECTORS, reset_edge=True))
              for index, millivolts in enumerate(INPUTS_MV)]
     run(folder, decks)
     static.main(folder)

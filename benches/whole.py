@@ -13,7 +13,7 @@ INPUT_V = 0.333496
 VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid",
                                             "vdd_source", "vddd_source", "clk", "rst_n")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
-VECTORS.update(track_p="v(xadc.track_p)")
+VECTORS.update(track_p="v(xadc.track_p)", vcm="v(xadc.vcm)")
 VECTORS.update({f"i_{supply}": f"i(v{supply})" for supply in ("vdd", "vddd", "vref")})
 
 

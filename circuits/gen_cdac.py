@@ -9,7 +9,8 @@ LINES = 17
 P_SAMPLED = range(12, 17)
 UNIT = "cap_cmim w=2.8u l=2.8u"
 ROWS, COLUMNS = 32, 32
-DUMMIES = (ROWS + 2) * (COLUMNS + 2) - ROWS * COLUMNS - 2
+BALANCE_P = 2
+DUMMIES = (ROWS + 2) * (COLUMNS + 2) - ROWS * COLUMNS - BALANCE_P - 1
 
 PORTS = ("top_p top_n vin vcm gate_p gate_n gate_bottom "
          + " ".join(f"dp{line}" for line in range(LINES)) + " "
@@ -49,9 +50,14 @@ def array(side, top):
         lines += [f"Xc{side}{line}_{index} {top} b{side}{line} {UNIT}" for index in range(count)]
     lines.append("* lift unit")
     lines.append(f"Xc{side}lift {top} b{side}lift {UNIT}")
-    lines += [f"* balance unit in the dummy ring: with the comparator input it brings the fixed",
-              f"* top-plate capacitance to 8 units, which the 7 bottom-sampled p units cancel",
-              f"Xc{side}balance {top} vss {UNIT}"]
+    if side == "p":
+        lines += ["* two balance units in the dummy ring, bottom-sampled and grounded in the hold;",
+                  "* they trim the measured gain and offset, which the linear transfer of the",
+                  "* estimated top-plate capacitance does not predict"]
+        lines += [f"Xcpbalance_{index} {top} bpbalance {UNIT}" for index in range(BALANCE_P)]
+    else:
+        lines += ["* balance unit in the dummy ring, as fixed top-plate capacitance",
+                  f"Xcnbalance {top} vss {UNIT}"]
     return lines
 
 
@@ -62,6 +68,8 @@ def bottom_wires(side):
         lines += wire(f"b{side}{line}", 2 + 0.4 * count,
                       f"bottom plates and routing, 0.4 fF a unit plus 2 fF")
     lines += wire(f"b{side}lift", 2.4, "bottom plate and routing")
+    if side == "p":
+        lines += wire("bpbalance", 2.8, "bottom plates and routing")
     return lines
 
 
@@ -106,6 +114,9 @@ def netlist():
         out += bottom_switch("p", line)
     for line in range(LINES):
         out += bottom_switch("n", line)
+    out += ["* balance bottoms: sampled with the p lines, pulled down while the drivers are on",
+            mos("Xspbalance", "bpbalance", "gate_bottom", "vin", "vss", "nmos", 0.15),
+            mos("Xdpbalance", "bpbalance", "enable", "vss", "vss", "nmos", 0.15)]
     out.append("")
 
     # At k = 4 the tri-stated n halves start together from vin, and top_n ends 9 mV from

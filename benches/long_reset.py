@@ -1,0 +1,66 @@
+"""Release after a long reset in which the input moved, on the whole converter at typical.
+
+Not a sign-off bench: `make long-reset` runs it, for about half an hour on one thread, and its
+printed result is recorded in the datasheet. A reset of a second cannot be simulated, so the
+run starts from the state that it leaves: the boost capacitors have leaked until the switch
+gates sit at vdd, and the arrays still hold the old input of 0.95 V while vin is already 0.90 V.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import continuous
+from benches.converter import PERIOD_NS, ROOT, SAMPLED_BOTTOMS, deck, run
+from measure.codes import code_at, conversions, ideal_code
+from measure.waves import column, read_table, value_at
+
+CONVERSIONS = 9
+OLD_V = 0.95
+INPUT_V = 0.90
+VDD = 1.08
+
+
+def leaked_state(text):
+    """Replace the tracking initial state of the plates by the one that a long reset leaves."""
+    kept = [line for line in text.splitlines() if not line.startswith(".ic ")]
+    at = kept.index("Xadc vin vref clk rst_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid vdd vddd 0 adc")
+    state = [f"v(xadc.xcore.top_p)={OLD_V}", "v(xadc.xcore.top_n)=0.5"]
+    state += [f"v(xadc.xcore.xdac.b{line})={OLD_V}" for line in SAMPLED_BOTTOMS]
+    for name in ("p", "n", "bottom"):
+        state += [f"v(xadc.xcore.gate_{name})={VDD}", f"v(xadc.xcore.xboot_{name}.top)={VDD}"]
+    return "\n".join(kept[:at + 1] + ["", ".ic " + " ".join(state)] + kept[at + 1:]) + "\n"
+
+
+def main(folder):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(continuous.HEADER)
+    (folder / "cells.spice").write_text(
+        "".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in continuous.CELLS))
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_VDD=str(VDD), SIGNOFF_VREF="1.0")
+
+    stop = 60 + (19 + 14 * (CONVERSIONS - 1)) * PERIOD_NS
+    text = deck(f"release after a long reset, {OLD_V} V held, {INPUT_V} V at the input",
+                ROOT / "benches/sar_logic_cosim.spice", INPUT_V, stop, "long_reset.txt",
+                continuous.VECTORS, reset_edge=True)
+    run(folder, [("long_reset", leaked_state(text))], jobs=1)
+
+    table = read_table(folder / "long_reset.txt")
+    threshold = 0.5 * column(table, "vdd")[0]
+    ideal = ideal_code(INPUT_V, column(table, "vref_source")[0])
+    print(f"input {INPUT_V * 1e3:.3f} mV after {OLD_V * 1e3:.0f} mV, ideal code {ideal}")
+    print("conversion  vcm at sampling (mV)  code  valid")
+    for number, (sample, load, following) in enumerate(conversions(table, threshold), start=1):
+        middle = 0.5 * (load + following)
+        vcm = value_at(table["time"], column(table, "vcm"), sample)
+        valid = value_at(table["time"], column(table, "valid"), middle) > threshold
+        print(f"{number:10d}  {vcm * 1e3:20.3f}  {code_at(table, middle, threshold):4d}  {int(valid)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/long_reset")
