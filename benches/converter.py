@@ -47,7 +47,6 @@ Xload_valid valid_out valid vddd 0 sg13g2_buf_1
 """
 
 CONTROL = """
-* the step is left to the truncation error past 1 ns, which halves the time points
 .option klu
 
 .control
@@ -56,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save {saves}
-tran 0.1n {stop}n 0 1n
+tran 0.1n {stop}n 0 {max_step}n
 {lets}
 wrdata {table} {vectors}
 .endc
@@ -71,12 +70,15 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge=False):
+def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge=False,
+         max_step_ns=1.0):
     """Deck text: signoff's header and cells, the converter, the board and the run.
 
     vectors maps each table column to what ngspice saves for it. The co-simulated logic
     is reset by an edge of rst_n, not by its level, so with reset_edge rst_n starts high
-    and is asserted 1 ns into the run, as at power-on.
+    and is asserted 1 ns into the run, as at power-on. Past max_step_ns the time step is
+    left to the truncation error; the co-simulated converter runs with half the time points
+    at 1 ns, while the gate-level one stops with a time step too small at 1 ns and takes 0.1 ns.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
@@ -91,8 +93,9 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge
         clock_delay=f"{release_ns + 0.5 * PERIOD_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
         period=f"{PERIOD_NS:.4f}", reset=reset_pwl(vdd, release_ns, reset_edge)))
     lets = "\n".join(f"let {name} = {saved}" for name, saved in vectors.items() if name != saved)
-    text.append(CONTROL.format(saves=" ".join(vectors.values()), stop=f"{stop_ns:.1f}", lets=lets,
-                               table=table, vectors=" ".join(vectors)))
+    text.append(CONTROL.format(saves=" ".join(vectors.values()), stop=f"{stop_ns:.1f}",
+                               max_step=f"{max_step_ns:g}", lets=lets, table=table,
+                               vectors=" ".join(vectors)))
     return "\n".join(text)
 
 

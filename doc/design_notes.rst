@@ -85,3 +85,18 @@ assert rst_n 1 ns into the run. The logic outputs are all low at the operating p
 the plates on open switches floated to about 0.24 V, and closing the switches at reset then
 pulled vcm down by 134 mV, which takes microseconds to recover. The benches now give those
 plates their tracking values as initial conditions, and reset moves vcm by about 1 mV.
+
+Code error bow from the comparator input
+----------------------------------------
+
+The first static run at typical missed the 2 LSB row by 1 LSB. Its errors ran from +1 LSB
+near zero through 0 at a quarter of full scale to +3 LSB at 996.6 mV, which the linear transfer
+of the estimated top-plate capacitance does not predict. Two runs located the cause. An input
+capacitor of 3.75 pF on vin left every code unchanged, so the input glitch at the sampling
+instant is not it. Halving the area of the comparator's input pair (W from 4.5 um to 2.5 um)
+took the errors of all eight inputs to within 1 LSB, so the bow comes from the voltage
+dependence of the pair's gate capacitance on the top plates. The smaller pair leaves only
+72 mV of tail headroom at slow, -20 C, against the 0.1 V budget, and a lower bias current that
+restores it costs decision time and noise, so the pair was kept. Instead the P balance unit and
+one more unit of the dummy ring became bottom-sampled units that are grounded in the hold,
+which took the largest error to 2 LSB at typical and 1 LSB at slow.
