@@ -111,22 +111,22 @@ vcm.
      - 498.575
      - 0
    * - 3
-     - 498.569
+     - 498.570
      - 0
    * - 4
-     - 498.566
+     - 498.567
      - 0
    * - 5
-     - 498.564
+     - 498.565
      - 0
    * - 6
-     - 498.563
+     - 498.564
      - 0
 
-vcm settles 1.44 mV below VREF/2 and repeats within 25 uV from one sampling instant to the next.
-The single conversion of the static bench samples at 498.6 mV, so it sees the same vcm as
-continuous conversion. The run above was made before the two P balance units became
-bottom-sampled.
+vcm settles 1.44 mV below VREF/2 and repeats within 25 uV from one sampling instant to the next,
+and the code is 0 in all six, with valid low, as for the first seven results after reset. The
+single conversion of the static bench samples at 498.6 mV, so it sees the same vcm as
+continuous conversion. The run took about 15 min on one thread.
 
 Transfer
 --------

@@ -100,3 +100,28 @@ dependence of the pair's gate capacitance on the top plates. The smaller pair le
 restores it costs decision time and noise, so the pair was kept. Instead the P balance unit and
 one more unit of the dummy ring became bottom-sampled units that are grounded in the hold,
 which took the largest error to 2 LSB at typical and 1 LSB at slow.
+
+Gate-level converter stopped on its time step
+---------------------------------------------
+
+With the maximum time step at 1 ns, which halves the time points of the co-simulated
+converter, the run with the logic as kit gates on transistors stopped with "timestep too
+small" at a logic edge, at node vin. The whole bench now limits the step to 0.1 ns; the
+co-simulated benches keep 1 ns.
+
+Hold race between the counter and the dac flops
+-----------------------------------------------
+
+The whole bench converted 0.3335 V to 292 instead of 341 at typical, while the co-simulated
+RTL converted it right. A run that saved the dac lines showed that at the fourth decision
+dn7 fell but dp6 stayed low. The dac flops are clocked by sg13g2_lgcp_1, whose output drives
+34 flops and rises over about 1 ns, while the cycle counter runs on clk itself; the counter
+changed next_cycle, and with it the decoded inputs of the dac flops, before their clock
+edge came. Zero-delay simulation of the same gates cannot show this. The dac flops now decode
+a copy of next_cycle taken on the falling edge of clk, which holds for half a period on
+either side of their edge. The data flops read the dac lines on the edge that returns them
+to their sampling state, so they moved from a clock gate of their own onto the dac clock net,
+with a load enable decoded from the same copy.
+After the change the whole bench converts 0.3335 V to 340 at typical (1 LSB). The logic's
+share of power at 1.2 V rose from 22.8 uW to 29.7 uW, because the data flops now see the
+eleven dac clock edges of each conversion; it stays within the logic's budget of 35 uW.

@@ -33,11 +33,11 @@ module sar_logic #(
     logic [3:0] cycle;
     logic [3:0] next_cycle;
     logic [3:0] following;
+    logic [3:0] upcoming;
     logic       sampling;
     logic       bottom_request;
     logic       clk_n;
     logic       dac_clk;
-    logic       data_clk;
     logic [2:0] settling;
 
     assign clk_n = ~clk;
@@ -115,6 +115,17 @@ module sar_logic #(
     );
 
     // dac lines
+    // The dac and data flops run on a gated clock that comes later than clk, so the
+    // counter would change their inputs before they take them. They decode the cycle
+    // from a copy of next_cycle taken on the falling edge instead, which holds for half
+    // a period on either side of their edge, and comp holds in the comparator's
+    // set-reset latch until the next falling edge.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            upcoming <= PRIME_OPEN + 4'd1;
+        else
+            upcoming <= next_cycle;
+
     sg13g2_lgcp_1 dac_clock_gate (
         .GCLK(dac_clk),
         .CLK (clk),
@@ -125,20 +136,20 @@ module sar_logic #(
         if (!rst_n) begin
             dp <= SAMPLE_P;
             dn <= SAMPLE_N;
-        end else if (next_cycle == 4'd0) begin
+        end else if (upcoming == 4'd0) begin
             dp <= SAMPLE_P;
             dn <= SAMPLE_N;
-        end else if (next_cycle == 4'd4) begin
+        end else if (upcoming == 4'd4) begin
             dp <= INITIAL;
             dn <= INITIAL;
-        end else if (next_cycle == LAST) begin
+        end else if (upcoming == LAST) begin
             if (comp)
                 dn[16] <= 1'b0;
             else
                 dp[16] <= 1'b0;
         end else begin
             for (int step = 1; step <= 8; step++)
-                if (next_cycle == 4'(4 + step)) begin
+                if (upcoming == 4'(4 + step)) begin
                     if (comp) begin
                         dp[2 * step - 2] <= 1'b1;
                         dn[2 * step - 1] <= 1'b0;
@@ -151,17 +162,13 @@ module sar_logic #(
 
     // result
     // decisions one to eight are read back from the p a halves and decision nine
-    // from the n lsb, which saves nine flops; the dac lines change on this same edge.
-    sg13g2_lgcp_1 data_clock_gate (
-        .GCLK(data_clk),
-        .CLK (clk),
-        .GATE(cycle == LAST)
-    );
-
-    always_ff @(posedge data_clk or negedge rst_n)
+    // from the n lsb, which saves nine flops. The dac lines return to their sampling
+    // state on this same edge, so the data flops share the dac clock net and load
+    // only when the conversion ends.
+    always_ff @(posedge dac_clk or negedge rst_n)
         if (!rst_n)
             data <= '0;
-        else
+        else if (upcoming == 4'd0)
             data <= {dp[0], dp[2], dp[4], dp[6], dp[8], dp[10], dp[12], dp[14], ~dn[16], comp};
 
     // first results after reset
