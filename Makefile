@@ -39,7 +39,7 @@ check-array:
 sim: all
 	signoff sim signoff/adc.toml whole --corner typical
 
-# six conversions of 0 V in a row at typical, about half an hour on one thread
+# six conversions of 0 V in a row at typical, about a quarter of an hour on one thread
 continuous: cosim
 	$(PYTHON) benches/continuous.py build/continuous
 

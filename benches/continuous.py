@@ -1,6 +1,6 @@
 """Continuous conversion of a constant input on the whole converter at typical.
 
-Not a sign-off bench: it runs for about half an hour on one thread, so `make continuous`
+Not a sign-off bench: it runs for about a quarter of an hour on one thread, so `make continuous`
 starts it and its printed result is recorded in the datasheet. It shows whether vcm at
 the sampling instant repeats from one conversion to the next, and how far the codes of
 the later conversions move from the first.

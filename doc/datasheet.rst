@@ -78,6 +78,12 @@ N top plate returns to its sampled charge and draws nothing from vcm. The result
 conversion is on data from the rising edge of its k = 0, eleven clock cycles after its sampling
 instant.
 
+.. figure:: plots/conversion.png
+
+   One conversion of 250.488 mV at typical, from the static run (schematic, co-simulated
+   logic). The grey lines mark the sampling instant and the edge that loads the result; the
+   first result after reset loads with valid low.
+
 Reset and the first results
 ---------------------------
 
@@ -88,6 +94,59 @@ starts. The first seven results load data with valid low. During a long reset th
 capacitors leak and the switches can no longer follow the input, so an input change late in
 the reset reaches the arrays only after the release, and the N array then kicks vcm as after an
 input step. Seven conversions bring vcm back within 1 LSB after a full-scale change.
+
+.. list-table:: Release after a long reset (``make long-reset``, typical, 1.08 V, schematic)
+   :header-rows: 1
+
+   * - Conversion
+     - vcm at sampling (mV)
+     - Code
+     - valid
+   * - 1
+     - 336.824
+     - 1008
+     - 0
+   * - 2
+     - 411.792
+     - 968
+     - 0
+   * - 3
+     - 452.020
+     - 947
+     - 0
+   * - 4
+     - 473.604
+     - 935
+     - 0
+   * - 5
+     - 485.184
+     - 929
+     - 0
+   * - 6
+     - 491.397
+     - 926
+     - 0
+   * - 7
+     - 494.730
+     - 924
+     - 0
+   * - 8
+     - 496.519
+     - 923
+     - 1
+   * - 9
+     - 497.479
+     - 923
+     - 1
+
+The run starts from the state that a reset of about a second leaves: the boost capacitors have
+leaked until every switch gate sits at vdd, and both arrays still hold 0.95 V, while vin is
+already 0.90 V (ideal code 921). A second of reset cannot itself be simulated, so this starting
+state is an assumption of the run. The first result, 87 LSB high, and the next six load with
+valid low; the first valid result is 923, 2 LSB above the ideal code, of which about 1 LSB is
+the static transfer error near this input (+1 LSB at 749.5 mV and +2 LSB at 996.6 mV in the
+static run) and about 1 LSB the 2 mV by which vcm is still low. The run took about 27 min on one
+thread.
 
 Reference and vcm
 -----------------
@@ -136,17 +195,137 @@ which n_v start the search at vref, the linear transfer error is
 e = (p - 1 - n_s) x + (n_v + 1 - p/2) LSB, with x = VIN/VREF. The cdac netlist alone carries
 3.9 units of fixed capacitance on each top plate and the comparator's input pair adds about
 4.7, so p is near 8.6. The P lines 12 to 16 (7 units) and two balance units in the dummy ring
-are bottom-sampled, so n_s = 9, and lines 12 and 14 start at vref, so n_v = 3.
+are bottom-sampled, so n_s = 9, and lines 12 and 14 start at vref, so n_v = 3. The generator
+of the cdac netlist prints the linear transfer error that these give at 0, 0.5 and 1.0 of full
+scale in the netlist's header: -0.30, -1.00 and -1.70 LSB.
 
-The static run shows an error that the linear transfer does not predict: -1 LSB near a quarter
-of full scale, +1 LSB at three quarters and +2 LSB at 996.6 mV, at typical. The bottom-sampled
-balance units took the largest error from 3 LSB to 2 LSB. The cause of the remaining bow is
-not yet found.
+The static run shows an error that the linear transfer does not predict: 0 at 0 V and at
+499.5 mV, -1 LSB near a quarter of full scale, +1 LSB at three quarters and +2 LSB at 996.6 mV,
+at typical (``signoff sim signoff/adc.toml static --corner typical``, schematic). The bottom-sampled
+balance units took the largest error from 3 LSB to 2 LSB. A run with half the area of the
+comparator's input pair took every error within 1 LSB, so the bow comes from the voltage
+dependence of the pair's gate capacitance on the top plates; that pair was kept for the tail
+headroom at slow (design notes, Code error bow from the comparator input).
 
 Performance
 -----------
 
-RESULTS_TABLE
+.. list-table:: Results of ``signoff run signoff/adc.toml``, 2026-12-25, schematic with estimated wire loads
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst corner
+     - From
+     - Bench
+   * - static code error, eight inputs
+     - at most 2 LSB
+     - 2 LSB (1 at slow)
+     - typical, fast
+     - schematic
+     - static
+   * - top plates above ground
+     - at least 0 mV
+     - 0.50 mV
+     - fast
+     - schematic
+     - static
+   * - top plates below vdd
+     - at least 0 mV
+     - 44.3 mV
+     - fast
+     - schematic
+     - static
+   * - whole converter, gate-level logic
+     - at most 2 LSB
+     - 1 LSB (340 for 341)
+     - typical
+     - schematic
+     - whole
+   * - comparator offset sigma
+     - at most 4 mV
+     - 2.43 mV, 30 samples
+     - slow
+     - schematic
+     - comparator_offset
+   * - comparator decision at 1 mV
+     - at most 15 ns
+     - 4.17 ns
+     - slow
+     - schematic
+     - comparator_delay
+   * - comparator noise, rms (an estimate from .noise)
+     - at most 300 uV
+     - 210.7 uV
+     - fast, 85 C
+     - schematic
+     - comparator_noise
+   * - DNL under mismatch
+     - at most 0.5 LSB (stretch 0.3)
+     - 0.202 LSB, 30 samples
+     - typical
+     - schematic; the array is not drawn
+     - cdac_dnl
+   * - total power with reference current
+     - at most 90 uW
+     - 62.4 uW (logic 29.7)
+     - typical, 1.2 V
+     - schematic
+     - whole
+   * - SNDR, SFDR (stretch), model agreement
+     - 55 dB, 68 dB, 1 LSB
+     - not measured: the model is not built
+     -
+     - model
+     - pending
+   * - logic bench, reset test
+     - 0 failures, 0 unknown bits
+     - not measured: not built
+     -
+     - RTL
+     - pending
+   * - flow slack and violations
+     - at least 0 ns, 0
+     - not measured: the flow is not built
+     -
+     - routed logic
+     - pending
+
+.. list-table:: Static conversions at typical (same run)
+   :header-rows: 1
+
+   * - vin (mV)
+     - Code
+     - Ideal
+   * - 0.000
+     - 0
+     - 0
+   * - 3.418
+     - 3
+     - 3
+   * - 250.488
+     - 255
+     - 256
+   * - 499.512
+     - 511
+     - 511
+   * - 500.488
+     - 512
+     - 512
+   * - 749.512
+     - 768
+     - 767
+   * - 996.582
+     - 1022
+     - 1020
+   * - 1000.000
+     - 1023
+     - 1023
+
+At slow the codes differ from the ideal by at most 1 LSB, and at fast they are those of typical.
 
 Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical
-and 1.2 V, with the logic as synthesised kit gates on transistors.
+and 1.2 V, with the logic as synthesised kit gates on transistors. At 1.2 V it is 62.4 uW: 20.7 uW
+analog (vdd), 29.7 uW logic (vddd) and 12.0 uW reference; at 1.08 V it is 51.2 uW (whole
+bench, same run).

@@ -64,7 +64,8 @@ table says so, and the item is on the pending list.
      - The logic was budgeted at 25 uW, less than its flip-flop clock pins alone draw.
      - Margin on power
      - DAC and data flip-flops are clock-gated with sg13g2_lgcp_1. Logic budget 35 uW.
-     - whole (total_uw at typical and 1.2 V, with the logic's share printed)
+     - whole (total_uw at typical and 1.2 V, with the logic's share printed): 62.4 uW, of
+       which the logic draws 29.7 uW, in ``signoff run signoff/adc.toml`` on the schematic.
    * - R9
      - The whole converter with gate-level logic runs far longer than planned, and a fault aimed
        at static would rerun it at every corner.
@@ -93,4 +94,7 @@ table says so, and the item is on the pending list.
        seven results, while vcm recovers from the charge of any input change made during the
        reset (tau near 1.3 us, seven conversions to within 1 LSB after a full-scale change).
      - The logic's valid suppression is seen in the static and whole runs, whose first result
-       loads with valid low. A long reset with an input change late in it is not yet run.
+       loads with valid low. ``make long-reset`` starts from the leaked state with 0.95 V on the
+       arrays and 0.90 V at vin: the first result is 87 LSB high with valid low, and the first
+       valid one, the eighth, is 2 LSB above the ideal code (datasheet, Reset and the first
+       results).

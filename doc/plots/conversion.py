@@ -1,6 +1,8 @@
 """Plots one static conversion from its wrdata table (needs matplotlib).
 
-usage: python3 doc/plots/conversion.py TABLE OUTPUT.png
+usage: python3 doc/plots/conversion.py TABLE OUTPUT.png [RUN]
+
+RUN names the run that made the table; it is printed under the plot with this script's name.
 """
 
 import sys
@@ -17,7 +19,7 @@ from measure.codes import first_result, load_edges
 from measure.waves import column, read_table
 
 
-def main(source, target):
+def main(source, target, run="an unnamed run"):
     table = read_table(source)
     times = [t * 1e9 for t in table["time"]]
     threshold = 0.5 * column(table, "vdd")[0]
@@ -42,9 +44,11 @@ def main(source, target):
         axis.axvline(sample * 1e9, color="grey", linewidth=0.5)
         axis.axvline(load * 1e9, color="grey", linewidth=0.5)
         axis.set_xlim(sample * 1e9 - 250, load * 1e9 + 80)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, f"made by doc/plots/conversion.py from {run}", fontsize=6,
+                color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(target, dpi=90)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

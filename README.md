@@ -11,7 +11,22 @@ capdualsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG
 
 ## Results
 
-RESULTS_TABLE
+Figures from the last full run of `signoff run signoff/adc.toml`, 2026-12-25; every one comes from the schematic with estimated wire loads, and no block is drawn yet. The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), all at 1.08 V unless named. Rows not yet measured are on the pending list.
+
+| row | limit | figure | worst corner | from | bench |
+|---|---|---|---|---|---|
+| static code error, eight inputs | at most 2 LSB | 2 LSB (1 at slow) | typical, fast | schematic | static |
+| top plates above ground | at least 0 mV | 0.50 mV | fast | schematic | static |
+| top plates below vdd | at least 0 mV | 44.3 mV | fast | schematic | static |
+| whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | schematic | whole |
+| comparator offset sigma | at most 4 mV | 2.43 mV, 30 samples | slow | schematic | comparator_offset |
+| comparator decision at 1 mV | at most 15 ns | 4.17 ns | slow | schematic | comparator_delay |
+| comparator noise, rms (an estimate from .noise) | at most 300 uV | 210.7 uV | fast, 85 C | schematic | comparator_noise |
+| DNL under mismatch | at most 0.5 LSB (stretch 0.3) | 0.202 LSB, 30 samples | typical | schematic; the array is not drawn | cdac_dnl |
+| total power with reference current | at most 90 uW | 62.4 uW (logic 29.7) | typical, 1.2 V | schematic | whole |
+| SNDR, SFDR (stretch), model agreement | 55 dB, 68 dB, 1 LSB | not measured: the model is not built |  | model | pending |
+| logic bench, reset test | 0 failures, 0 unknown bits | not measured: not built |  | RTL | pending |
+| flow slack and violations | at least 0 ns, 0 | not measured: the flow is not built |  | routed logic | pending |
 
 ## Ports
 
