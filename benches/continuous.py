@@ -55,9 +55,14 @@ def main(folder):
                                      INPUT_V, stop, "continuous.txt", VECTORS, reset_edge=True))], jobs=1)
 
     table = read_table(folder / "continuous.txt")
-    threshold = 0.5 * column(table, "vdd")[0]
     ideal = ideal_code(INPUT_V, column(table, "vref_source")[0])
     print(f"input {INPUT_V * 1e3:.3f} mV, ideal code {ideal}")
+    print_conversions(table)
+
+
+def print_conversions(table):
+    """Print vcm at each sampling instant, and the code and valid that the conversion loads."""
+    threshold = 0.5 * column(table, "vdd")[0]
     print("conversion  vcm at sampling (mV)  code  valid")
     for number, (sample, load, following) in enumerate(conversions(table, threshold), start=1):
         middle = 0.5 * (load + following)

@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import continuous
 from benches.converter import PERIOD_NS, ROOT, SAMPLED_BOTTOMS, deck, run
-from measure.codes import code_at, conversions, ideal_code
-from measure.waves import column, read_table, value_at
+from measure.codes import ideal_code
+from measure.waves import column, read_table
 
 CONVERSIONS = 9
 OLD_V = 0.95
@@ -51,16 +51,9 @@ def main(folder):
     run(folder, [("long_reset", leaked_state(text))], jobs=1)
 
     table = read_table(folder / "long_reset.txt")
-    threshold = 0.5 * column(table, "vdd")[0]
     ideal = ideal_code(INPUT_V, column(table, "vref_source")[0])
     print(f"input {INPUT_V * 1e3:.3f} mV after {OLD_V * 1e3:.0f} mV, ideal code {ideal}")
-    print("conversion  vcm at sampling (mV)  code  valid")
-    for number, (sample, load, following) in enumerate(conversions(table, threshold), start=1):
-        middle = 0.5 * (load + following)
-        vcm = value_at(table["time"], column(table, "vcm"), sample)
-        valid = value_at(table["time"], column(table, "valid"), middle) > threshold
-        print(f"{number:10d}  {vcm * 1e3:20.3f}  {code_at(table, middle, threshold):4d}  {int(valid)}")
-
+    continuous.print_conversions(table)
 
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/long_reset")

@@ -125,3 +125,11 @@ with a load enable decoded from the same copy.
 After the change the whole bench converts 0.3335 V to 340 at typical (1 LSB). The logic's
 share of power at 1.2 V rose from 22.8 uW to 29.7 uW, because the data flops now see the
 eleven dac clock edges of each conversion; it stays within the logic's budget of 35 uW.
+
+CI read the sign-off verdict too strictly
+-----------------------------------------
+
+The first run of .ci/run on a clean clone ended "ci: sign-off did not end OPEN or PASS",
+although `signoff run` had ended with SIGNOFF OPEN and every open row pending. The script
+looked for a last line of exactly "SIGNOFF OPEN", while the line goes on with the
+configuration's name and a summary. It now takes the word after SIGNOFF.

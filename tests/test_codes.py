@@ -5,26 +5,13 @@ import pytest
 from measure.codes import code_error, conversions, first_result, ideal_code
 from measure.top_plate import extremes, hold_window
 from measure.waves import WaveError, read_table
-
-VDD = 1.08
+from synthetic import VDD, clock
 
 
 def write_table(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def clock(time, period=10e-9):
-    """Square clock rising at 5 ns + k period, 1 ns edges."""
-    phase = (time - 5e-9) % period
-    if phase < 1e-9:
-        return VDD * phase / 1e-9
-    if phase < 0.5 * period:
-        return VDD
-    if phase < 0.5 * period + 1e-9:
-        return VDD * (1 - (phase - 0.5 * period) / 1e-9)
-    return 0.0
 
 
 def conversion_rows(code, sample=100e-9, load=205e-9, step=0.5e-9, end=260e-9):

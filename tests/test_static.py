@@ -5,23 +5,12 @@ import pytest
 from measure import static
 from measure.codes import ideal_code
 from measure.waves import WaveError
+from synthetic import VDD, clock
 
-VDD = 1.08
 STEP = 0.5e-9
 INPUTS_MV = (0.0, 3.418, 250.488, 499.512, 500.488, 749.512, 996.582, 1000.0)
 NAMES = (["time", "v(clk)", "v(rst_n)", "v(track_p)", "v(gate_p)", "v(valid)", "v(vdd)", "v(vin_source)", "v(vref_source)",
           "v(top_p)", "v(top_n)"] + [f"v(data{bit})" for bit in range(10)])
-
-
-def clock(time, period=10e-9):
-    phase = (time - 5e-9) % period
-    if phase < 1e-9:
-        return VDD * phase / 1e-9
-    if phase < 0.5 * period:
-        return VDD
-    if phase < 0.5 * period + 1e-9:
-        return VDD * (1 - (phase - 0.5 * period) / 1e-9)
-    return 0.0
 
 
 def write_conversion(path, vin, code, vref=1.0, low=0.25, high=0.8):

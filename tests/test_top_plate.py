@@ -2,22 +2,10 @@ import pytest
 
 from measure.top_plate import extremes, hold_window
 from measure.waves import WaveError
+from synthetic import VDD, clock
 
-VDD = 1.08
 STEP = 0.5e-9
 NAMES = ("time", "clk", "rst_n", "track_p", "gate_p", "top_p", "top_n", "vdd")
-
-
-def clock(time, period=10e-9):
-    """Rising at 5 ns + k period with 1 ns edges, so its mid-level crossings are at 5.5 ns + k period."""
-    phase = (time - 5e-9) % period
-    if phase < 1e-9:
-        return VDD * phase / 1e-9
-    if phase < 0.5 * period:
-        return VDD
-    if phase < 0.5 * period + 1e-9:
-        return VDD * (1 - (phase - 0.5 * period) / 1e-9)
-    return 0.0
 
 
 def tracking(time, sample, delay=0.0):
