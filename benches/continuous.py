@@ -1,9 +1,11 @@
-"""Continuous conversion of a constant input on the whole converter at typical.
+"""Continuous conversion of 0 V on the whole converter, with vcm carried from one conversion
+to the next (design-review case S1).
 
-Not a sign-off bench: it runs for about a quarter of an hour on one thread, so `make continuous`
-starts it and its printed result is recorded in the datasheet. It shows whether vcm at
-the sampling instant repeats from one conversion to the next, and how far the codes of
-the later conversions move from the first.
+As a sign-off bench (no argument; signoff sets SIGNOFF_DIR and the corner) it runs three
+conversions, prints each with vcm at its sampling instant, and prints the worst code error
+(code_error_lsb) and the change of vcm between the last two sampling instants (vcm_step_mv);
+about 8 min on one thread. With a folder as its argument (`make continuous`) it runs six
+conversions at typical, about a quarter of an hour, for the datasheet.
 """
 
 import os
@@ -19,6 +21,7 @@ from measure.waves import column, read_table, value_at
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ("cdac", "bootstrap", "comparator", "vcm_ref")
 CONVERSIONS = 6
+BENCH_CONVERSIONS = 3
 INPUT_V = 0.0
 
 HEADER = f"""* typical corner
@@ -39,7 +42,24 @@ VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
 VECTORS.update(track_p="v(xadc.track_p)", vcm="v(xadc.vcm)", top_n="v(xadc.xcore.top_n)")
 
 
+def convert(folder, count):
+    """Run count conversions of INPUT_V after a reset; return the ideal code and the results."""
+    # release, two priming cycles, three to the first sampling instant, then the conversions
+    stop = 60 + (19 + 14 * (count - 1)) * PERIOD_NS
+    run(folder, [("continuous", deck(f"continuous conversion at {INPUT_V} V",
+                                     ROOT / "benches/sar_logic_cosim.spice", INPUT_V, stop,
+                                     "continuous.txt", VECTORS, reset_edge=True))], jobs=1)
+    table = read_table(Path(folder) / "continuous.txt")
+    ideal = ideal_code(INPUT_V, column(table, "vref_source")[0])
+    print(f"input {INPUT_V * 1e3:.3f} mV, ideal code {ideal}")
+    results = print_conversions(table)
+    if len(results) != count:
+        raise SystemExit(f"{len(results)} conversions found in the table, not {count}")
+    return ideal, results
+
+
 def main(folder):
+    """Six conversions at typical, 1.08 V, outside signoff."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(HEADER)
@@ -48,28 +68,33 @@ def main(folder):
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_VDD="1.08", SIGNOFF_VREF="1.0")
+    convert(folder, CONVERSIONS)
 
-    # release, two priming cycles, three to the first sampling instant, then the conversions
-    stop = 60 + (19 + 14 * (CONVERSIONS - 1)) * PERIOD_NS
-    run(folder, [("continuous", deck(f"continuous conversion at {INPUT_V} V", ROOT / "benches/sar_logic_cosim.spice",
-                                     INPUT_V, stop, "continuous.txt", VECTORS, reset_edge=True))], jobs=1)
 
-    table = read_table(folder / "continuous.txt")
-    ideal = ideal_code(INPUT_V, column(table, "vref_source")[0])
-    print(f"input {INPUT_V * 1e3:.3f} mV, ideal code {ideal}")
-    print_conversions(table)
+def bench():
+    """Three conversions at the corner that signoff sets."""
+    ideal, results = convert(Path(os.environ["SIGNOFF_DIR"]), BENCH_CONVERSIONS)
+    print(f"code_error_lsb = {max(abs(code - ideal) for _, code, _ in results)}")
+    print(f"vcm_step_mv = {abs(results[-1][0] - results[-2][0]) * 1e3:.4f}")
 
 
 def print_conversions(table):
-    """Print vcm at each sampling instant, and the code and valid that the conversion loads."""
+    """Print vcm at each sampling instant, and the code and valid that the conversion loads;
+    return them as (vcm, code, valid) tuples."""
     threshold = 0.5 * column(table, "vdd")[0]
+    results = []
     print("conversion  vcm at sampling (mV)  code  valid")
     for number, (sample, load, following) in enumerate(conversions(table, threshold), start=1):
         middle = 0.5 * (load + following)
         vcm = value_at(table["time"], column(table, "vcm"), sample)
         valid = value_at(table["time"], column(table, "valid"), middle) > threshold
-        print(f"{number:10d}  {vcm * 1e3:20.3f}  {code_at(table, middle, threshold):4d}  {int(valid)}")
-
+        code = code_at(table, middle, threshold)
+        print(f"{number:10d}  {vcm * 1e3:20.3f}  {code:4d}  {int(valid)}")
+        results.append((vcm, code, valid))
+    return results
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/continuous")
+    if len(sys.argv) > 1:
+        main(sys.argv[1])
+    else:
+        bench()

@@ -243,6 +243,12 @@ Performance
      - typical
      - schematic
      - whole
+   * - three conversions of 0 V in a row
+     - at most 2 LSB
+     - 0 LSB
+     - typical
+     - schematic
+     - continuous
    * - comparator offset sigma
      - at most 4 mV
      - 2.43 mV, 30 samples

@@ -82,8 +82,13 @@ table says so, and the item is on the pending list.
      - top_n closes at the rising edge of k = 1, after the N bottoms follow VIN. With a constant
        input the N top plate then returns to its sampled charge, and vcm sees only the switch
        and bootstrap charge of each cycle.
-     - ``make continuous``: six conversions of 0 V in a row at typical, printing vcm at each
-       sampling instant and each code. Its result is in the datasheet.
+     - Row continuous_code_error of the project's configuration: the continuous bench runs
+       three conversions of 0 V in a row at typical, vcm carried from one to the next, and
+       holds their code error to the static limit of 2 LSB. ``make continuous`` runs six for
+       the datasheet. One run at typical on a copy of the logic whose top_n switch closes at
+       k = 0 again read codes 2, 3 and 4 while vcm fell from 494.5 to 491.2 mV, so the row
+       misses (4 LSB) on that copy. The copy is not a planted fault of the configuration,
+       since its run would take CI past 30 min.
    * - S2
      - After a long reset the boost capacitors have leaked, and the first conversion sampled
        through nearly-off switches, about 50 LSB high, with valid asserted. The next results
@@ -97,4 +102,5 @@ table says so, and the item is on the pending list.
        loads with valid low. ``make long-reset`` starts from the leaked state with 0.95 V on the
        arrays and 0.90 V at vin: the first result is 87 LSB high with valid low, and the first
        valid one, the eighth, is 2 LSB above the ideal code (datasheet, Reset and the first
-       results).
+       results). That run takes about 27 min on one thread, past the 15-minute aim for one
+       sign-off run, so it is not yet a row of the configuration; the pending list says so.

@@ -19,6 +19,7 @@ Figures from the last full run of `signoff run signoff/adc.toml`, 2026-12-25; ev
 | top plates above ground | at least 0 mV | 0.50 mV | fast | schematic | static |
 | top plates below vdd | at least 0 mV | 44.3 mV | fast | schematic | static |
 | whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | schematic | whole |
+| three conversions of 0 V in a row | at most 2 LSB | 0 LSB | typical | schematic | continuous |
 | comparator offset sigma | at most 4 mV | 2.43 mV, 30 samples | slow | schematic | comparator_offset |
 | comparator decision at 1 mV | at most 15 ns | 4.17 ns | slow | schematic | comparator_delay |
 | comparator noise, rms (an estimate from .noise) | at most 300 uV | 210.7 uV | fast, 85 C | schematic | comparator_noise |
@@ -53,7 +54,7 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 | `make cosim`, `make synth` | the co-simulated logic for the every-corner benches, and the gate-level logic for the whole bench |
 | `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending |
 
-The kit is taken from `$PDK_ROOT` (default /opt/pdk). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, and Yosys for the gate-level logic. pytest is installed by .ci/run into build/venv. Two longer runs are make targets whose results are recorded in the datasheet: `make continuous` (six conversions of 0 V in a row) and `make long-reset` (the release after a long reset with a late input change).
+The kit is taken from `$PDK_ROOT` (default /opt/pdk). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, and Yosys for the gate-level logic. pytest is installed by .ci/run into build/venv. Two longer runs are make targets whose results are recorded in the datasheet: `make continuous` (six conversions of 0 V in a row; the continuous bench runs three) and `make long-reset` (the release after a long reset with a late input change, about 27 min on one thread, which is past the 15-minute aim for a sign-off run).
 
 ## Benches
 
@@ -63,6 +64,7 @@ Each bench runs one ngspice process on one thread per run. CPU times are user ti
 |---|---|---|---|---|
 | static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion | code_error_lsb, top_low_mv, top_high_mv | 11.7 to 13.1 min a corner for the eight transients |
 | whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 17 min a run |
+| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions of 0 V in a row after one reset, vcm carried from one to the next (design-review case S1) | code_error_lsb, vcm_step_mv | about 8 min at typical |
 | comparator_offset | deck | comparator with buffered clock and output loads, trip point by twelve halvings of the differential input | offset_mv, tail_vds_mv | 3.9 min for 30 samples at slow |
 | comparator_delay | deck | 1 mV after a -50 mV decision, estimated wire loads | decision_ns, tail_vds_mv | 4 s |
 | comparator_noise | deck | .noise of the preamp, and the latch's integrating nodes referred through the preamp gain; an estimate | noise_uv | 1 s a corner |
