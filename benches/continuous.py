@@ -4,7 +4,7 @@ to the next (design-review case S1).
 As a sign-off bench (no argument; signoff sets SIGNOFF_DIR and the corner) it runs three
 conversions, prints each with vcm at its sampling instant, and prints the worst code error
 (code_error_lsb) and the change of vcm between the last two sampling instants (vcm_step_mv);
-about 8 min on one thread. With a folder as its argument (`make continuous`) it runs six
+about 4 min on one thread. With a folder as its argument (`make continuous`) it runs six
 conversions at typical, about a quarter of an hour, for the datasheet.
 """
 
@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import PERIOD_NS, ROOT, deck, run
-from measure.codes import code_at, conversions, ideal_code
+from measure.codes import code_error, conversions, ideal_code, result_of
 from measure.waves import column, read_table, value_at
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -74,7 +74,7 @@ def main(folder):
 def bench():
     """Three conversions at the corner that signoff sets."""
     ideal, results = convert(Path(os.environ["SIGNOFF_DIR"]), BENCH_CONVERSIONS)
-    print(f"code_error_lsb = {max(abs(code - ideal) for _, code, _ in results)}")
+    print(f"code_error_lsb = {code_error((code, ideal) for _, code, _ in results)}")
     print(f"vcm_step_mv = {abs(results[-1][0] - results[-2][0]) * 1e3:.4f}")
 
 
@@ -84,14 +84,14 @@ def print_conversions(table):
     threshold = 0.5 * column(table, "vdd")[0]
     results = []
     print("conversion  vcm at sampling (mV)  code  valid")
-    for number, (sample, load, following) in enumerate(conversions(table, threshold), start=1):
-        middle = 0.5 * (load + following)
-        vcm = value_at(table["time"], column(table, "vcm"), sample)
+    for number, conversion in enumerate(conversions(table, threshold), start=1):
+        code, middle = result_of(table, conversion, threshold)
+        vcm = value_at(table["time"], column(table, "vcm"), conversion[0])
         valid = value_at(table["time"], column(table, "valid"), middle) > threshold
-        code = code_at(table, middle, threshold)
         print(f"{number:10d}  {vcm * 1e3:20.3f}  {code:4d}  {int(valid)}")
         results.append((vcm, code, valid))
     return results
+
 
 if __name__ == "__main__":
     if len(sys.argv) > 1:

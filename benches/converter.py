@@ -42,8 +42,9 @@ Xadc vin vref clk rst_n {data} valid vdd vddd 0 adc
 .ic v(xadc.xcore.top_p)={vin} v(xadc.xcore.top_n)={mid}
 .ic {bottoms}
 
-* loads of the outputs
+* loads of the outputs: a kit buffer on each, as the input of the next block
 Xload_valid valid_out valid vddd 0 sg13g2_buf_1
+{data_loads}
 """
 
 CONTROL = """
@@ -91,7 +92,9 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge
         vin=f"{vin:.9g}", vref=f"{vref:.9g}", vdd=f"{vdd:.9g}", data=DATA, mid=f"{0.5 * vref:.9g}",
         bottoms=" ".join(f"v(xadc.xcore.xdac.b{line})={vin:.9g}" for line in SAMPLED_BOTTOMS),
         clock_delay=f"{release_ns + 0.5 * PERIOD_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
-        period=f"{PERIOD_NS:.4f}", reset=reset_pwl(vdd, release_ns, reset_edge)))
+        period=f"{PERIOD_NS:.4f}", reset=reset_pwl(vdd, release_ns, reset_edge),
+        data_loads="\n".join(f"Xload_data{bit} data{bit}_out data{bit} vddd 0 sg13g2_buf_1"
+                             for bit in range(10))))
     lets = "\n".join(f"let {name} = {saved}" for name, saved in vectors.items() if name != saved)
     text.append(CONTROL.format(saves=" ".join(vectors.values()), stop=f"{stop_ns:.1f}",
                                max_step=f"{max_step_ns:g}", lets=lets, table=table,

@@ -55,5 +55,6 @@ def main(folder):
     print(f"input {INPUT_V * 1e3:.3f} mV after {OLD_V * 1e3:.0f} mV, ideal code {ideal}")
     continuous.print_conversions(table)
 
+
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/long_reset")

@@ -1,4 +1,5 @@
-* sar_logic as Icarus co-simulation, with kit cells on transistors at every pin
+* sar_logic co-simulated from its RTL (Verilator through d_cosim), with kit cells on
+* transistors at every pin
 .subckt sar_logic clk rst_n comp track_p track_n track_bottom drive lift comp_clk dp0 dp1 dp2
 + dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 data0 data1 data2 data3 data4 data5 data6 data7

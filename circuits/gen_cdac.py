@@ -69,7 +69,7 @@ def bottom_wires(side):
                       f"bottom plates and routing, 0.4 fF a unit plus 2 fF")
     lines += wire(f"b{side}lift", 2.4, "bottom plate and routing")
     if side == "p":
-        lines += wire("bpbalance", 2.8, "bottom plates and routing")
+        lines += wire("bpbalance", 2 + 0.4 * BALANCE_P, "bottom plates and routing, 0.4 fF a unit plus 2 fF")
     return lines
 
 
@@ -134,7 +134,8 @@ def netlist():
         out += bottom_switch("p", line)
     for line in range(LINES):
         out += bottom_switch("n", line)
-    out += ["* balance bottoms: sampled with the p lines, pulled down while the drivers are on",
+    out += ["* balance bottoms, 2 units: sampled with the p lines through a minimum switch, as",
+            "* the 2-unit lines are, and pulled down by a minimum device while the drivers are on",
             mos("Xspbalance", "bpbalance", "gate_bottom", "vin", "vss", "nmos", 0.15),
             mos("Xdpbalance", "bpbalance", "enable", "vss", "vss", "nmos", 0.15)]
     out.append("")

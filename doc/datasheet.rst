@@ -93,7 +93,8 @@ recharges its boost capacitor before the first sampling instant, and the first c
 starts. The first seven results load data with valid low. During a long reset the boost
 capacitors leak and the switches can no longer follow the input, so an input change late in
 the reset reaches the arrays only after the release, and the N array then kicks vcm as after an
-input step. Seven conversions bring vcm back within 1 LSB after a full-scale change.
+input step. By the estimate of tau below, seven conversions bring vcm back within 1 LSB
+after a full-scale change; the run below shows the recovery after a long reset.
 
 .. list-table:: Release after a long reset (``make long-reset``, typical, 1.08 V, schematic)
    :header-rows: 1

@@ -21,9 +21,13 @@ table says so, and the item is on the pending list.
        left a gain error and put the mid-scale inputs on code edges.
      - Misses the static code error
      - Bottom-sample n_s = p - 1 P units and choose n_v for an offset within 0.25 LSB. The first
-       cut uses the estimated p of 8 (n_s = 7, n_v = 3) until the array is extracted.
-     - static at every corner. The transfer error at 0, 0.5 and 1.0 of full scale is computed
-       from the estimated p, not yet from an extracted one.
+       cut estimated p at 8 (n_s = 7, n_v = 3). The static run then showed a bow that the linear
+       transfer does not predict, and two bottom-sampled balance units took n_s to 9 against
+       the estimated p of 8.6 (design notes, Code error bow from the comparator input).
+     - static at every corner: 2 LSB at typical and fast, 1 LSB at slow in ``signoff run
+       signoff/adc.toml`` on the schematic. The cdac netlist's header prints the linear
+       transfer error at 0, 0.5 and 1.0 of full scale from the estimated p (-0.30, -1.00,
+       -1.70 LSB), not yet from an extracted one.
    * - R2
      - The N top plate takes C_N (VIN_prev - VIN) from vcm while tracking, so a step between
        static inputs leaves vcm tens of millivolts off at the next sampling instant.
@@ -85,10 +89,11 @@ table says so, and the item is on the pending list.
      - Row continuous_code_error of the project's configuration: the continuous bench runs
        three conversions of 0 V in a row at typical, vcm carried from one to the next, and
        holds their code error to the static limit of 2 LSB. ``make continuous`` runs six for
-       the datasheet. One run at typical on a copy of the logic whose top_n switch closes at
-       k = 0 again read codes 2, 3 and 4 while vcm fell from 494.5 to 491.2 mV, so the row
-       misses (4 LSB) on that copy. The copy is not a planted fault of the configuration,
-       since its run would take CI past 30 min.
+       the datasheet. One run (``signoff sim signoff/adc.toml continuous --corner typical``,
+       schematic) on a copy of the logic whose top_n switch closes at k = 0 again read codes
+       2, 3 and 4 while vcm fell from 494.5 to 491.2 mV, so the row
+       misses (4 LSB) on that copy. The same change is the configuration's planted fault
+       top_n_closes_at_k0, which must fail this row in every full run.
    * - S2
      - After a long reset the boost capacitors have leaked, and the first conversion sampled
        through nearly-off switches, about 50 LSB high, with valid asserted. The next results
@@ -97,7 +102,8 @@ table says so, and the item is on the pending list.
      - After the release of rst_n the logic opens every switch for two priming cycles, so each
        bootstrap recharges before the first sampling instant. valid stays low for the first
        seven results, while vcm recovers from the charge of any input change made during the
-       reset (tau near 1.3 us, seven conversions to within 1 LSB after a full-scale change).
+       reset (tau near 1.3 us by estimate, so seven conversions to within 1 LSB after a
+       full-scale change).
      - The logic's valid suppression is seen in the static and whole runs, whose first result
        loads with valid low. ``make long-reset`` starts from the leaked state with 0.95 V on the
        arrays and 0.90 V at vin: the first result is 87 LSB high with valid low, and the first

@@ -77,14 +77,20 @@ def code_at(table, when, threshold):
     return code
 
 
-def first_result(table, threshold):
-    """Code in the middle of the cycle after the first result loads, and that time.
+def result_of(table, conversion, threshold):
+    """Code in the middle of the cycle after a conversion's result loads, and that time.
 
-    valid is not used, since it stays low for the first results after reset.
+    conversion is one (sampling instant, load edge, next edge) of conversions(). valid is
+    not used, since it stays low for the first results after reset.
     """
-    _, load, following = load_edges(table, threshold)
+    _, load, following = conversion
     middle = 0.5 * (load + following)
     return code_at(table, middle, threshold), middle
+
+
+def first_result(table, threshold):
+    """Code and reading time of the first result; see result_of."""
+    return result_of(table, load_edges(table, threshold), threshold)
 
 
 def code_error(codes_and_ideals):

@@ -58,13 +58,13 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk). The build needs ngspice 45
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. CPU times are user time on this machine, from `signoff sim signoff/adc.toml BENCH --corner CORNER` runs, with other runs in parallel.
+Each bench runs one ngspice process on one thread per run. The times of static, whole and continuous are the elapsed times of their ngspice processes in the CI run of 2026-12-25 on 8 cores, with about one process a core; those of the comparator and cdac_dnl benches are user times from earlier `signoff sim signoff/adc.toml BENCH --corner CORNER` runs.
 
-| bench | kind | what it runs | figures | CPU time |
+| bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
-| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion | code_error_lsb, top_low_mv, top_high_mv | 11.7 to 13.1 min a corner for the eight transients |
+| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion | code_error_lsb, top_low_mv, top_high_mv | 66 to 116 s a transient, about 12 min a corner |
 | whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 17 min a run |
-| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions of 0 V in a row after one reset, vcm carried from one to the next (design-review case S1) | code_error_lsb, vcm_step_mv | about 8 min at typical |
+| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions of 0 V in a row after one reset, vcm carried from one to the next (design-review case S1) | code_error_lsb, vcm_step_mv | about 4 min at typical |
 | comparator_offset | deck | comparator with buffered clock and output loads, trip point by twelve halvings of the differential input | offset_mv, tail_vds_mv | 3.9 min for 30 samples at slow |
 | comparator_delay | deck | 1 mV after a -50 mV decision, estimated wire loads | decision_ns, tail_vds_mv | 4 s |
 | comparator_noise | deck | .noise of the preamp, and the latch's integrating nodes referred through the preamp gain; an estimate | noise_uv | 1 s a corner |
