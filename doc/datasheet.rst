@@ -234,7 +234,7 @@ Performance
      - static
    * - top plates below vdd
      - at least 0 mV
-     - 44.3 mV
+     - 44.4 mV
      - fast
      - schematic
      - static
@@ -335,4 +335,5 @@ At slow the codes differ from the ideal by at most 1 LSB, and at fast they are t
 Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical
 and 1.2 V, with the logic as synthesised kit gates on transistors. At 1.2 V it is 62.4 uW: 20.7 uW
 analog (vdd), 29.7 uW logic (vddd) and 12.0 uW reference; at 1.08 V it is 51.2 uW (whole
-bench, same run).
+bench, same run). The logic's share includes the kit buffers that load data and valid in
+the bench, which run from vddd.

@@ -17,7 +17,7 @@ Figures from the last full run of `signoff run signoff/adc.toml`, 2026-12-25; ev
 |---|---|---|---|---|---|
 | static code error, eight inputs | at most 2 LSB | 2 LSB (1 at slow) | typical, fast | schematic | static |
 | top plates above ground | at least 0 mV | 0.50 mV | fast | schematic | static |
-| top plates below vdd | at least 0 mV | 44.3 mV | fast | schematic | static |
+| top plates below vdd | at least 0 mV | 44.4 mV | fast | schematic | static |
 | whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | schematic | whole |
 | three conversions of 0 V in a row | at most 2 LSB | 0 LSB | typical | schematic | continuous |
 | comparator offset sigma | at most 4 mV | 2.43 mV, 30 samples | slow | schematic | comparator_offset |
