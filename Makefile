@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 COSIM := build/cosim/sar_logic_cosim.so
 SYNTH := build/synth/sar_logic.spice
-ARRAY := circuits/cdac.spice
+
 
 .PHONY: all cosim synth check-array sim continuous long-reset test clean
 
@@ -33,7 +33,8 @@ $(SYNTH): rtl/sar_logic.sv rtl/synth.tcl rtl/netlist_spice.py
 
 # the array netlist must match its generator
 check-array:
-	$(PYTHON) -c 'import sys; sys.path.insert(0, "circuits"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' | diff -q - $(ARRAY)
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "circuits"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' | diff -q - circuits/cdac.spice
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "circuits"); import gen_cdac; sys.stdout.write(gen_cdac.drivers())' | diff -q - circuits/cdac_drivers.spice
 
 # one conversion of the default input on the whole converter at typical
 sim: all

@@ -19,7 +19,7 @@ from measure.codes import code_error, conversions, ideal_code, result_of
 from measure.waves import column, read_table, value_at
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ("cdac", "bootstrap", "comparator", "vcm_ref")
+CELLS = ("cdac", "cdac_drivers", "bootstrap", "comparator", "vcm_ref")
 CONVERSIONS = 6
 BENCH_CONVERSIONS = 3
 INPUT_V = 0.0

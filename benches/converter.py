@@ -90,7 +90,7 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge
     text += [f".include {path}" for path in includes]
     text.append(SOURCES.format(
         vin=f"{vin:.9g}", vref=f"{vref:.9g}", vdd=f"{vdd:.9g}", data=DATA, mid=f"{0.5 * vref:.9g}",
-        bottoms=" ".join(f"v(xadc.xcore.xdac.b{line})={vin:.9g}" for line in SAMPLED_BOTTOMS),
+        bottoms=" ".join(f"v(xadc.xcore.b{line})={vin:.9g}" for line in SAMPLED_BOTTOMS),
         clock_delay=f"{release_ns + 0.5 * PERIOD_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
         period=f"{PERIOD_NS:.4f}", reset=reset_pwl(vdd, release_ns, reset_edge),
         data_loads="\n".join(f"Xload_data{bit} data{bit}_out data{bit} vddd 0 sg13g2_buf_1"

@@ -28,7 +28,7 @@ def leaked_state(text):
     kept = [line for line in text.splitlines() if not line.startswith(".ic ")]
     at = kept.index("Xadc vin vref clk rst_n data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid vdd vddd 0 adc")
     state = [f"v(xadc.xcore.top_p)={OLD_V}", "v(xadc.xcore.top_n)=0.5"]
-    state += [f"v(xadc.xcore.xdac.b{line})={OLD_V}" for line in SAMPLED_BOTTOMS]
+    state += [f"v(xadc.xcore.b{line})={OLD_V}" for line in SAMPLED_BOTTOMS]
     for name in ("p", "n", "bottom"):
         state += [f"v(xadc.xcore.gate_{name})={VDD}", f"v(xadc.xcore.xboot_{name}.top)={VDD}"]
     return "\n".join(kept[:at + 1] + ["", ".ic " + " ".join(state)] + kept[at + 1:]) + "\n"

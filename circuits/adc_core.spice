@@ -14,9 +14,15 @@ Xboot_bottom vin track_bottom gate_bottom vdd vss bootstrap
 Xdrive_b drive_b drive vdd vss sg13g2_inv_1
 
 Xdac top_p top_n vin vcm gate_p gate_n gate_bottom
++ bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bplift bpbalance
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bnlift
++ vss cdac
+
+Xdrivers bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bplift bpbalance
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bnlift
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
-+ lift drive drive_b vref vdd vss cdac
++ lift drive_b vref vdd vss cdac_drivers
 
 Xcomp top_p top_n comp_clk outp outn vref vdd vss comparator
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .codes import code_error, first_result, ideal_code
-from .top_plate import extremes, hold_window
+from .top_plate import cycle_window, extremes
 from .waves import column, read_table, value_at
 
 INPUTS = 8
@@ -26,7 +26,7 @@ def main(folder):
         valid = value_at(table["time"], column(table, "valid"), middle) > 0.5 * vdd
         ideal = ideal_code(vin, vref)
         pairs.append((code, ideal))
-        lowest, margin = extremes(table, *hold_window(table, 0.5 * vdd))
+        lowest, margin = extremes(table, *cycle_window(table, 0.5 * vdd))
         lows.append(lowest)
         margins.append(margin)
         print(f"vin {vin * 1e3:9.3f} mV  code {code:4d}  ideal {ideal:4d}  "

@@ -24,8 +24,6 @@ module sar_logic #(
 
     // line states: a halves at vref (low), b halves and lsb at ground (high)
     localparam logic [16:0] INITIAL = 17'h1aaaa;
-    localparam logic [16:0] SAMPLE_P = INITIAL & ~BOTTOM_SAMPLED_P;
-    localparam logic [16:0] SAMPLE_N = 17'h00000;
 
     logic [1:0] reset_sync;
     logic       starting;
@@ -35,6 +33,8 @@ module sar_logic #(
     logic [3:0] following;
     logic [3:0] upcoming;
     logic       sampling;
+    logic       returning;
+    logic       searching;
     logic       bottom_request;
     logic       clk_n;
     logic       dac_clk;
@@ -67,40 +67,44 @@ module sar_logic #(
 
     // top switches and lift
     // Each line is a kit flop of its own, instantiated so that synthesis cannot merge
-    // the three. They are high through reset, so each is taken from Q_N.
-    logic open_request;
-
+    // them. They are high through reset, so each is taken from Q_N. track_n closes one
+    // cycle before track_p, at the same edge that tri-states the bottom-sampled drivers,
+    // so top_n sits on vcm while the n bottoms go back to vin. The lifts return to
+    // ground on that edge too and step to vref as both top switches open. The priming
+    // cycles after reset (14 and 15) keep every switch open and every lift at ground.
     assign sampling = following == 4'd1 || following == 4'd2;
-    assign open_request = starting && !sampling;
+    assign returning = following == 4'd0 || sampling;
+    assign searching = following >= 4'd3 && following <= LAST;
 
     sg13g2_dfrbp_1 track_p_flop (
-        .Q(), .Q_N(track_p), .CLK(clk), .D(open_request), .RESET_B(rst_n)
+        .Q(), .Q_N(track_p), .CLK(clk), .D(starting && !sampling), .RESET_B(rst_n)
     );
 
     sg13g2_dfrbp_1 track_n_flop (
-        .Q(), .Q_N(track_n), .CLK(clk), .D(open_request), .RESET_B(rst_n)
+        .Q(), .Q_N(track_n), .CLK(clk), .D(starting && !returning), .RESET_B(rst_n)
     );
 
     sg13g2_dfrbp_1 lift_flop (
-        .Q(), .Q_N(lift), .CLK(clk), .D(open_request), .RESET_B(rst_n)
+        .Q(), .Q_N(lift), .CLK(clk), .D(starting && searching), .RESET_B(rst_n)
     );
 
     // bottom switches and drivers
-    // The request is high from the falling edge of cycle 0 to that of cycle 3. It
-    // clears drive at once, and track_bottom is a latch that is transparent only
-    // while drive is low, so the bottom switches close after the drivers have
-    // tri-stated and open half a cycle before drive rises again.
+    // drive is low from the rising edge of cycle 0 to that of cycle 4, and through
+    // reset and priming. The request is high from the falling edge of cycle 0 to that
+    // of cycle 3, and track_bottom is a latch that is transparent only while drive is
+    // low, so the bottom switches close half a cycle after the drivers tri-state and
+    // open half a cycle before they drive again.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
             bottom_request <= 1'b1;
         else if (running)
             bottom_request <= cycle <= 4'd2;
 
-    always_ff @(posedge clk or posedge bottom_request)
-        if (bottom_request)
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
             drive <= 1'b0;
         else
-            drive <= 1'b1;
+            drive <= following >= 4'd4 && following <= LAST;
 
     always_latch
         if (!drive)
@@ -126,20 +130,22 @@ module sar_logic #(
         else
             upcoming <= next_cycle;
 
+    // The bottom-sampled lines keep their last level at the edge of cycle 0, where
+    // drive tri-states them, and take the initial state at the edge of cycle 1, when
+    // they are off. drive then enables them at cycle 4 on levels that have settled.
     sg13g2_lgcp_1 dac_clock_gate (
         .GCLK(dac_clk),
         .CLK (clk),
-        .GATE(cycle >= 4'd3 && cycle <= LAST)
+        .GATE((cycle >= 4'd4 && cycle <= LAST) || cycle == 4'd0)
     );
 
     always_ff @(posedge dac_clk or negedge rst_n)
         if (!rst_n) begin
-            dp <= SAMPLE_P;
-            dn <= SAMPLE_N;
+            dp <= INITIAL;
+            dn <= INITIAL;
         end else if (upcoming == 4'd0) begin
-            dp <= SAMPLE_P;
-            dn <= SAMPLE_N;
-        end else if (upcoming == 4'd4) begin
+            dp <= (dp & BOTTOM_SAMPLED_P) | (INITIAL & ~BOTTOM_SAMPLED_P);
+        end else if (upcoming == 4'd1) begin
             dp <= INITIAL;
             dn <= INITIAL;
         end else if (upcoming == LAST) begin

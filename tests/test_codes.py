@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure.codes import code_error, conversions, first_result, ideal_code
-from measure.top_plate import extremes, hold_window
+from measure.top_plate import cycle_window, extremes
 from measure.waves import WaveError, read_table
 from synthetic import VDD, clock
 
@@ -120,18 +120,18 @@ def top_rows(low_value, high_value):
             top_p = low_value
         if index == 250:
             top_n = high_value
-        if index in (20, 400):
+        if index in (10, 400):
             top_p = -0.3
             top_n = 1.07
         rows.append([time, clock(time), reset, track, gate, top_p, top_n, VDD])
     return names, rows
 
 
-def test_extremes_inside_hold_window_only(tmp_path):
+def test_extremes_inside_cycle_window_only(tmp_path):
     names, rows = top_rows(0.002, 1.05)
     table = read_table(write_table(tmp_path / "t.txt", names, rows))
-    start, end = hold_window(table, VDD / 2)
-    assert start == pytest.approx(50.75e-9, abs=0.1e-9)
+    start, end = cycle_window(table, VDD / 2)
+    assert start == pytest.approx(9.75e-9, abs=0.1e-9)
     assert end == pytest.approx(155.5e-9, abs=0.1e-9)
     lowest, margin = extremes(table, start, end)
     assert lowest == pytest.approx(0.002)
@@ -142,7 +142,7 @@ def test_extremes_see_both_plates_in_either_role(tmp_path):
     names, rows = top_rows(0.002, 1.05)
     swapped = [[*r[:5], r[6], r[5], r[7]] for r in rows]
     table = read_table(write_table(tmp_path / "t.txt", names, swapped))
-    lowest, margin = extremes(table, *hold_window(table, VDD / 2))
+    lowest, margin = extremes(table, *cycle_window(table, VDD / 2))
     assert lowest == pytest.approx(0.002)
     assert margin == pytest.approx(VDD - 1.05)
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from measure import cdac_dnl
-from measure.cdac_dnl import read_ratios, sides, source, spread
+from benches import cdac_dnl
+from benches.cdac_dnl import read_ratios, sides, source, spread
 from measure.dnl import LINES, Side, Transfer, WeightError, dnl, largest_dnl, worst
 
 NOMINAL = [128, 128, 64, 64, 32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 1, 1, 1]
@@ -309,7 +309,7 @@ def run_module(tmp_path, monkeypatch):
     environment = {"PATH": f"{tools}:/usr/bin:/bin", "SIGNOFF_DIR": str(run), "SIGNOFF_VDD": "1.08",
                    "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
                    "SIGNOFF_SEED": "1", "PYTHONPATH": str(Path(__file__).resolve().parent.parent)}
-    return subprocess.run([sys.executable, "-m", "measure.cdac_dnl"], env=environment,
+    return subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "benches/cdac_dnl.py")], env=environment,
                           capture_output=True, text=True)
 
 

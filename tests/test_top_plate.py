@@ -1,6 +1,6 @@
 import pytest
 
-from measure.top_plate import extremes, hold_window
+from measure.top_plate import cycle_window, extremes
 from measure.waves import WaveError
 from synthetic import VDD, clock
 
@@ -36,18 +36,18 @@ def table(made, names=NAMES):
 
 def window(made):
     data = table(made)
-    return data, hold_window(data, VDD / 2)
+    return data, cycle_window(data, VDD / 2)
 
 
-def test_window_runs_from_switch_opening_to_load_edge():
+def test_window_runs_from_release_to_load_edge():
     _, (start, end) = window(rows())
-    assert start == pytest.approx(50.75e-9, abs=1e-12)
+    assert start == pytest.approx(9.75e-9, abs=1e-12)
     assert end == pytest.approx(155.5e-9, abs=1e-12)
 
 
 def test_known_extremes_inside_window_only():
     made = rows()
-    at(made, 20e-9).update(top_p=-0.2, top_n=1.2)
+    at(made, 5e-9).update(top_p=-0.2, top_n=1.2)
     at(made, 200e-9).update(top_p=-0.1, top_n=1.1)
     at(made, 80e-9).update(top_p=0.004)
     at(made, 120e-9).update(top_n=1.03)
@@ -86,25 +86,27 @@ def test_window_ends_on_the_eleventh_edge():
     assert extremes(data, start, end)[0] == pytest.approx(0.007)
 
 
-def test_priming_fall_is_not_a_sampling_instant():
+def test_priming_and_tracking_are_inside_the_window():
     made = rows()
     at(made, 25e-9)["top_p"] = -0.05
+    at(made, 40e-9)["top_n"] = 1.5
     data, (start, end) = window(made)
-    assert start == pytest.approx(50.75e-9, abs=1e-12)
-    assert extremes(data, start, end)[0] == pytest.approx(0.5)
+    lowest, margin = extremes(data, start, end)
+    assert lowest == pytest.approx(-0.05)
+    assert margin == pytest.approx(VDD - 1.5)
 
 
-def test_plate_before_the_switch_opens_is_not_held():
+def test_plate_before_the_release_is_not_counted():
     made = rows()
-    at(made, 50.5e-9)["top_p"] = -0.01
+    at(made, 9.5e-9)["top_p"] = -0.01
     data, (start, end) = window(made)
     assert extremes(data, start, end)[0] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("missing", ["track_p", "clk", "rst_n", "gate_p"])
+@pytest.mark.parametrize("missing", ["track_p", "clk", "rst_n"])
 def test_missing_edge_column_fails(missing):
     with pytest.raises(WaveError):
-        hold_window(table(rows(), [name for name in NAMES if name != missing]), VDD / 2)
+        cycle_window(table(rows(), [name for name in NAMES if name != missing]), VDD / 2)
 
 
 @pytest.mark.parametrize("missing", ["top_p", "top_n", "vdd"])
@@ -115,12 +117,12 @@ def test_missing_plate_or_supply_column_fails(missing):
 
 def test_no_sampling_edge_fails():
     with pytest.raises(WaveError):
-        hold_window(table(rows(sample=1.0)), VDD / 2)
+        cycle_window(table(rows(sample=1.0)), VDD / 2)
 
 
 def test_table_ending_before_the_load_edge_fails():
     with pytest.raises(WaveError):
-        hold_window(table(rows(count=300)), VDD / 2)
+        cycle_window(table(rows(count=300)), VDD / 2)
 
 
 def test_window_without_samples_fails():

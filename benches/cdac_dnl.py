@@ -7,7 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .dnl import LINES, Side, WeightError, largest_dnl
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.dnl import LINES, Side, WeightError, largest_dnl  # noqa: E402
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FREQUENCY = 1e6
@@ -15,10 +17,11 @@ RUNS = ["ground"] + [f"line{line}" for line in range(LINES)] + ["lift"]
 # share of a run with every bottom at ground, above which the table is taken as garbled
 BASELINE = 0.01
 NOMINAL = [128, 128, 64, 64, 32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 1, 1, 1]
-PORTS = ("top_p top_n vin vcm gate_p gate_n gate_bottom "
-         + " ".join(f"dp{line}" for line in range(LINES)) + " "
-         + " ".join(f"dn{line}" for line in range(LINES))
-         + " lift drive drive_b vref vdd 0")
+BOTTOMS = ([f"bp{line}" for line in range(LINES)] + ["bplift", "bpbalance"]
+           + [f"bn{line}" for line in range(LINES)] + ["bnlift"])
+ARRAY_PORTS = "top_p top_n vin vcm gate_p gate_n gate_bottom " + " ".join(BOTTOMS) + " 0"
+DRIVER_PORTS = (" ".join(BOTTOMS) + " " + " ".join(f"dp{line}" for line in range(LINES)) + " "
+                + " ".join(f"dn{line}" for line in range(LINES)) + " lift drive_b vref vdd 0")
 
 BOARD = """
 * board
@@ -38,8 +41,6 @@ Vgate gate_source 0 0
 Rgate_p gate_source gate_p 50
 Rgate_n gate_source gate_n 50
 Rgate_bottom gate_source gate_bottom 50
-Vdrive drive_source 0 {vdd}
-Rdrive drive_source drive 50
 Vdrive_b drive_b_source 0 0
 Rdrive_b drive_b_source drive_b 50
 """
@@ -65,7 +66,7 @@ def deck(header, netlist, vdd, vref):
     text.append("* data lines, every bottom at ground")
     for name in [f"d{side}{line}" for side in "pn" for line in range(LINES)] + ["lift"]:
         text += [f"V{name} {name}_source 0 {vdd:.6g}", f"R{name} {name}_source {name} 50"]
-    text += ["", f"Xdut {PORTS} cdac", ""]
+    text += ["", f"Xdut {ARRAY_PORTS} cdac", f"Xdrivers {DRIVER_PORTS} cdac_drivers", ""]
 
     text += ["* The plates hang on off switches alone, and the operating point fails its gmin and source",
              "* stepping without these bleeds. They hold the plates near vref/2 as in a conversion, and",
