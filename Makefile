@@ -8,7 +8,7 @@ COSIM := build/cosim/sar_logic_cosim.so
 SYNTH := build/synth/sar_logic.spice
 
 
-.PHONY: all cosim synth check-array sim continuous long-reset test clean
+.PHONY: all cosim synth check-array sim whole continuous long-reset steps overstress crossings test clean
 
 all: cosim synth
 
@@ -36,11 +36,27 @@ check-array:
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "circuits"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' | diff -q - circuits/cdac.spice
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "circuits"); import gen_cdac; sys.stdout.write(gen_cdac.drivers())' | diff -q - circuits/cdac_drivers.spice
 
-# one conversion of the default input on the whole converter at typical
-sim: all
+# one conversion of the default input, logic co-simulated, typical, schematic
+sim: cosim
+	$(PYTHON) benches/convert.py build/sim 0.3335
+
+# the whole converter with gate-level logic, reset and one conversion, about 17 min
+whole: synth
 	signoff sim signoff/adc.toml whole --corner typical
 
-# six conversions of 0 V in a row at typical, about a quarter of an hour on one thread
+# full-scale steps both ways at typical, ten conversions each (design-review case R2)
+steps: cosim
+	signoff sim crossings/adc.toml steps --corner typical
+
+# full-scale steps at fast, -20 C, at 1.32 V and 1.08 V (design-review cases R4 and R13)
+overstress: cosim
+	STEPS_AFTER=2 signoff sim crossings/adc.toml steps --corner fast --at temp=-20.0 --at vdd=1.32,1.08
+
+# each block's shortest bench at the crossings of the ranges
+crossings: cosim
+	$(PYTHON) crossings/run.py
+
+# six conversions in a row of 0 V and of 749.512 mV at typical, schematic
 continuous: cosim
 	$(PYTHON) benches/continuous.py build/continuous
 

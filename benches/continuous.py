@@ -1,11 +1,12 @@
-"""Continuous conversion of 0 V on the whole converter, with vcm carried from one conversion
-to the next (design-review case S1).
+"""Continuous conversion on the whole converter, with vcm carried from one conversion to the
+next (design-review cases S1 and R15), at 0 V and at 749.512 mV, where lines start at 0 V in
+every conversion.
 
 As a sign-off bench (no argument; signoff sets SIGNOFF_DIR and the corner) it runs three
-conversions, prints each with vcm at its sampling instant, and prints the worst code error
-(code_error_lsb) and the change of vcm between the last two sampling instants (vcm_step_mv);
-about 4 min on one thread. With a folder as its argument (`make continuous`) it runs six
-conversions at typical, about a quarter of an hour, for the datasheet.
+conversions of each input, prints each with vcm at its sampling instant, and prints the worst
+code error (code_error_lsb) and the largest change of vcm between the last two sampling
+instants of an input (vcm_step_mv). With a folder as its argument (`make continuous`) it runs
+six conversions of each at typical on the schematic, for the datasheet.
 """
 
 import os
@@ -14,28 +15,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converter import PERIOD_NS, ROOT, deck, run
+from benches.converter import PERIOD_NS, ROOT, deck, run, typical
 from measure.codes import code_error, conversions, ideal_code, result_of
 from measure.waves import column, read_table, value_at
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-CELLS = ("cdac", "cdac_drivers", "bootstrap", "comparator", "vcm_ref")
 CONVERSIONS = 6
 BENCH_CONVERSIONS = 3
-INPUT_V = 0.0
-
-HEADER = f"""* typical corner
-.lib {KIT}/cornerMOSlv.lib mos_tt
-.lib {KIT}/cornerMOShv.lib mos_tt
-.lib {KIT}/cornerRES.lib res_typ
-.lib {KIT}/cornerCAP.lib cap_typ
-.lib {KIT}/cornerHBT.lib hbt_typ
-.lib {KIT}/cornerDIO.lib dio_tt
-.option seed=1 method=gear reltol=1e-4
-.temp 27
-.param vdd=1.08
-.param vref=1.0
-"""
+INPUTS_V = (0.0, 0.749512)
 
 VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk", "rst_n")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
@@ -43,39 +29,40 @@ VECTORS.update(track_p="v(xadc.track_p)", vcm="v(xadc.vcm)", top_n="v(xadc.xcore
 
 
 def convert(folder, count):
-    """Run count conversions of INPUT_V after a reset; return the ideal code and the results."""
+    """Run count conversions of each input after a reset; return (input, ideal, results) each."""
     # release, two priming cycles, three to the first sampling instant, then the conversions
     stop = 60 + (19 + 14 * (count - 1)) * PERIOD_NS
-    run(folder, [("continuous", deck(f"continuous conversion at {INPUT_V} V",
-                                     ROOT / "benches/sar_logic_cosim.spice", INPUT_V, stop,
-                                     "continuous.txt", VECTORS, reset_edge=True))], jobs=1)
-    table = read_table(Path(folder) / "continuous.txt")
-    ideal = ideal_code(INPUT_V, column(table, "vref_source")[0])
-    print(f"input {INPUT_V * 1e3:.3f} mV, ideal code {ideal}")
-    results = print_conversions(table)
-    if len(results) != count:
-        raise SystemExit(f"{len(results)} conversions found in the table, not {count}")
-    return ideal, results
+    logic = ROOT / "benches/sar_logic_cosim.spice"
+    decks = [(f"continuous_{index}",
+              deck(f"continuous conversion at {vin * 1e3:.3f} mV", logic, vin, stop,
+                   f"continuous_{index}.txt", VECTORS, reset_edge=True))
+             for index, vin in enumerate(INPUTS_V)]
+    run(folder, decks, jobs=len(decks))
+
+    found = []
+    for index, vin in enumerate(INPUTS_V):
+        table = read_table(Path(folder) / f"continuous_{index}.txt")
+        ideal = ideal_code(vin, column(table, "vref_source")[0])
+        print(f"input {vin * 1e3:.3f} mV, ideal code {ideal}")
+        results = print_conversions(table)
+        if len(results) != count:
+            raise SystemExit(f"{len(results)} conversions of {vin} V in the table, not {count}")
+        found.append((vin, ideal, results))
+    return found
 
 
 def main(folder):
-    """Six conversions at typical, 1.08 V, outside signoff."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(HEADER)
-    (folder / "cells.spice").write_text(
-        "".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in CELLS))
-    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
-                      SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                      SIGNOFF_VDD="1.08", SIGNOFF_VREF="1.0")
-    convert(folder, CONVERSIONS)
+    """Six conversions of each input at typical, 1.08 V, outside signoff."""
+    convert(typical(folder), CONVERSIONS)
 
 
 def bench():
-    """Three conversions at the corner that signoff sets."""
-    ideal, results = convert(Path(os.environ["SIGNOFF_DIR"]), BENCH_CONVERSIONS)
-    print(f"code_error_lsb = {code_error((code, ideal) for _, code, _ in results)}")
-    print(f"vcm_step_mv = {abs(results[-1][0] - results[-2][0]) * 1e3:.4f}")
+    """Three conversions of each input at the corner that signoff sets."""
+    found = convert(Path(os.environ["SIGNOFF_DIR"]), BENCH_CONVERSIONS)
+    error = code_error((code, ideal) for _, ideal, results in found for _, code, _ in results)
+    step = max(abs(results[-1][0] - results[-2][0]) for _, _, results in found)
+    print(f"code_error_lsb = {error}")
+    print(f"vcm_step_mv = {step * 1e3:.4f}")
 
 
 def print_conversions(table):

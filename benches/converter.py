@@ -12,6 +12,8 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 DATA = " ".join(f"data{bit}" for bit in range(10))
+CELLS = ("cdac", "cdac_drivers", "bootstrap", "comparator", "vcm_ref")
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 SAMPLED_BOTTOMS = [f"n{line}" for line in range(17)] + [f"p{line}" for line in range(12, 17)] + ["pbalance"]
 
 SOURCES = """
@@ -62,6 +64,37 @@ wrdata {table} {vectors}
 .endc
 .end
 """
+
+
+# the typical corner as signoff writes it, for runs outside sign-off
+TYPICAL = f"""* typical corner
+.lib {KIT_MODELS}/cornerMOSlv.lib mos_tt
+.lib {KIT_MODELS}/cornerMOShv.lib mos_tt
+.lib {KIT_MODELS}/cornerRES.lib res_typ
+.lib {KIT_MODELS}/cornerCAP.lib cap_typ
+.lib {KIT_MODELS}/cornerHBT.lib hbt_typ
+.lib {KIT_MODELS}/cornerDIO.lib dio_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.param vdd={{vdd}}
+.param vref=1.0
+"""
+
+
+def typical(folder, vdd=1.08):
+    """Set up folder and the environment that signoff gives a command bench, at typical.
+
+    The cells are the schematics, so a run made this way says so where it is recorded.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(TYPICAL.format(vdd=vdd))
+    (folder / "cells.spice").write_text(
+        "".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in CELLS))
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_VREF="1.0")
+    return folder
 
 
 def spiceinit(folder):

@@ -6,14 +6,13 @@ run starts from the state that it leaves: the boost capacitors have leaked until
 gates sit at vdd, and the arrays still hold the old input of 0.95 V while vin is already 0.90 V.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import continuous
-from benches.converter import PERIOD_NS, ROOT, SAMPLED_BOTTOMS, deck, run
+from benches.converter import PERIOD_NS, ROOT, SAMPLED_BOTTOMS, deck, run, typical
 from measure.codes import ideal_code
 from measure.waves import column, read_table
 
@@ -35,14 +34,7 @@ def leaked_state(text):
 
 
 def main(folder):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(continuous.HEADER)
-    (folder / "cells.spice").write_text(
-        "".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in continuous.CELLS))
-    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
-                      SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                      SIGNOFF_VDD=str(VDD), SIGNOFF_VREF="1.0")
+    folder = typical(folder, VDD)
 
     stop = 60 + (19 + 14 * (CONVERSIONS - 1)) * PERIOD_NS
     text = deck(f"release after a long reset, {OLD_V} V held, {INPUT_V} V at the input",

@@ -1,4 +1,4 @@
-"""Post-processing of the static bench: code error and top-plate extremes."""
+"""Post-processing of the static and rails benches: code error and top-plate extremes."""
 
 import os
 import sys
@@ -11,10 +11,10 @@ from .waves import column, read_table, value_at
 INPUTS = 8
 
 
-def main(folder):
-    tables = sorted(Path(folder).glob("static_*.txt"))
-    if len(tables) != INPUTS:
-        raise SystemExit(f"static: {len(tables)} conversion tables in {folder}, expected {INPUTS}")
+def main(folder, prefix="static", inputs=INPUTS):
+    tables = sorted(Path(folder).glob(f"{prefix}_*.txt"))
+    if len(tables) != inputs:
+        raise SystemExit(f"{prefix}: {len(tables)} conversion tables in {folder}, expected {inputs}")
 
     pairs, lows, margins = [], [], []
     for path in tables:
