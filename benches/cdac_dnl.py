@@ -21,7 +21,7 @@ BOTTOMS = ([f"bp{line}" for line in range(LINES)] + ["bplift", "bpbalance"]
            + [f"bn{line}" for line in range(LINES)] + ["bnlift"])
 ARRAY_PORTS = "top_p top_n vin vcm gate_p gate_n gate_bottom " + " ".join(BOTTOMS) + " 0"
 DRIVER_PORTS = (" ".join(BOTTOMS) + " " + " ".join(f"dp{line}" for line in range(LINES)) + " "
-                + " ".join(f"dn{line}" for line in range(LINES)) + " lift drive_b vref vdd 0")
+                + " ".join(f"dn{line}" for line in range(LINES)) + " lift_p lift_n drive_b vref vdd 0")
 
 BOARD = """
 * board
@@ -64,7 +64,7 @@ def deck(header, netlist, vdd, vref):
             BOARD.format(vdd=f"{vdd:.6g}", vref=f"{vref:.6g}", mid=f"{0.5 * vref:.6g}")]
 
     text.append("* data lines, every bottom at ground")
-    for name in [f"d{side}{line}" for side in "pn" for line in range(LINES)] + ["lift"]:
+    for name in [f"d{side}{line}" for side in "pn" for line in range(LINES)] + ["lift_p", "lift_n"]:
         text += [f"V{name} {name}_source 0 {vdd:.6g}", f"R{name} {name}_source {name} 50"]
     text += ["", f"Xdut {ARRAY_PORTS} cdac", f"Xdrivers {DRIVER_PORTS} cdac_drivers", ""]
 
@@ -78,7 +78,7 @@ def deck(header, netlist, vdd, vref):
                "option numdgt=12"]
     previous = []
     for run in RUNS:
-        sources = {"ground": [], "lift": ["vlift"]}.get(run, [f"vdp{run[4:]}", f"vdn{run[4:]}"])
+        sources = {"ground": [], "lift": ["vlift_p", "vlift_n"]}.get(run, [f"vdp{run[4:]}", f"vdn{run[4:]}"])
         control += [f"alter {source} dc={vdd:.6g}" for source in previous]
         control += [f"alter {source} dc=0" for source in sources]
         control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",

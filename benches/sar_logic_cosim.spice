@@ -1,6 +1,6 @@
 * sar_logic co-simulated from its RTL (Verilator through d_cosim), with kit cells on
 * transistors at every pin
-.subckt sar_logic clk rst_n comp track_p track_n track_bottom drive lift comp_clk dp0 dp1 dp2
+.subckt sar_logic clk rst_n comp track_p track_n track_bottom drive lift_p lift_n comp_clk dp0 dp1 dp2
 + dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16 data0 data1 data2 data3 data4 data5 data6 data7
 + data8 data9 valid vddd vss
@@ -14,7 +14,7 @@ Ain [clk_buffered rst_n_buffered comp_buffered] [clk_digital rst_n_digital comp_
 
 * logic; the vector order is most significant bit first
 Alogic [clk_digital rst_n_digital comp_digital]
-+ [track_p_digital track_n_digital track_bottom_digital drive_digital lift_digital
++ [track_p_digital track_n_digital track_bottom_digital drive_digital lift_p_digital lift_n_digital
 + comp_clk_digital dp16_digital dp15_digital dp14_digital dp13_digital dp12_digital dp11_digital
 + dp10_digital dp9_digital dp8_digital dp7_digital dp6_digital dp5_digital dp4_digital
 + dp3_digital dp2_digital dp1_digital dp0_digital dn16_digital dn15_digital dn14_digital
@@ -25,7 +25,7 @@ Alogic [clk_digital rst_n_digital comp_digital]
 .model logic_model d_cosim simulation="./sar_logic_cosim.so"
 
 * outputs to analog; a kit buffer on vddd gives each line its real edges and drive
-Aout [track_p_digital track_n_digital track_bottom_digital drive_digital lift_digital
+Aout [track_p_digital track_n_digital track_bottom_digital drive_digital lift_p_digital lift_n_digital
 + comp_clk_digital dp16_digital dp15_digital dp14_digital dp13_digital dp12_digital dp11_digital
 + dp10_digital dp9_digital dp8_digital dp7_digital dp6_digital dp5_digital dp4_digital
 + dp3_digital dp2_digital dp1_digital dp0_digital dn16_digital dn15_digital dn14_digital
@@ -33,7 +33,7 @@ Aout [track_p_digital track_n_digital track_bottom_digital drive_digital lift_di
 + dn6_digital dn5_digital dn4_digital dn3_digital dn2_digital dn1_digital dn0_digital
 + data9_digital data8_digital data7_digital data6_digital data5_digital data4_digital
 + data3_digital data2_digital data1_digital data0_digital valid_digital ]
-+ [track_p_bridge track_n_bridge track_bottom_bridge drive_bridge lift_bridge comp_clk_bridge
++ [track_p_bridge track_n_bridge track_bottom_bridge drive_bridge lift_p_bridge lift_n_bridge comp_clk_bridge
 + dp16_bridge dp15_bridge dp14_bridge dp13_bridge dp12_bridge dp11_bridge dp10_bridge dp9_bridge
 + dp8_bridge dp7_bridge dp6_bridge dp5_bridge dp4_bridge dp3_bridge dp2_bridge dp1_bridge
 + dp0_bridge dn16_bridge dn15_bridge dn14_bridge dn13_bridge dn12_bridge dn11_bridge dn10_bridge
@@ -45,7 +45,8 @@ Xout_track_p track_p track_p_bridge vddd vss sg13g2_buf_1
 Xout_track_n track_n track_n_bridge vddd vss sg13g2_buf_1
 Xout_track_bottom track_bottom track_bottom_bridge vddd vss sg13g2_buf_1
 Xout_drive drive drive_bridge vddd vss sg13g2_buf_1
-Xout_lift lift lift_bridge vddd vss sg13g2_buf_1
+Xout_lift_p lift_p lift_p_bridge vddd vss sg13g2_buf_1
+Xout_lift_n lift_n lift_n_bridge vddd vss sg13g2_buf_1
 Xout_comp_clk comp_clk comp_clk_bridge vddd vss sg13g2_buf_1
 Xout_dp16 dp16 dp16_bridge vddd vss sg13g2_buf_1
 Xout_dp15 dp15 dp15_bridge vddd vss sg13g2_buf_1

@@ -1,5 +1,5 @@
 * adc_core: the analog blocks of the converter
-.subckt adc_core vin vref vcm track_p track_n track_bottom drive lift comp_clk
+.subckt adc_core vin vref vcm track_p track_n track_bottom drive lift_p lift_n comp_clk
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
 + comp vdd vss
@@ -22,7 +22,7 @@ Xdrivers bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 b
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bnlift
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dp16
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
-+ lift drive_b vref vdd vss cdac_drivers
++ lift_p lift_n drive_b vref vdd vss cdac_drivers
 
 Xcomp top_p top_n comp_clk outp outn vref vdd vss comparator
 

@@ -19,7 +19,7 @@ PORTS = "top_p top_n vin vcm gate_p gate_n gate_bottom " + " ".join(BOTTOMS) + "
 DRIVER_PORTS = (" ".join(BOTTOMS) + " "
                 + " ".join(f"dp{line}" for line in range(LINES)) + " "
                 + " ".join(f"dn{line}" for line in range(LINES))
-                + " lift drive_b vref vdd vss")
+                + " lift_p lift_n drive_b vref vdd vss")
 
 
 def units(line):
@@ -81,13 +81,13 @@ def driver(side, line):
     count, out, data = units(line), f"b{side}{line}", f"d{side}{line}"
     if side == "n" or line in P_SAMPLED:
         wn = width(1.3 * count / 128)
-        wp = width(3.8 * wn)
+        wp = width(3.3 * wn)
         return [f"* {data}, {plural(count)}, tri-state: pull-up a little stronger than the pull-down",
                 mos(f"Xd{side}{line}_pe", f"s{side}{line}p", "drive_b", "vref", "vref", "pmos", wp),
                 mos(f"Xd{side}{line}_p", out, data, f"s{side}{line}p", "vref", "pmos", wp),
                 mos(f"Xd{side}{line}_n", out, data, f"s{side}{line}n", "vss", "nmos", wn),
                 mos(f"Xd{side}{line}_ne", f"s{side}{line}n", "enable", "vss", "vss", "nmos", wn)]
-    wp, wn = width(2.0 * count / 128), width(0.8 * count / 128)
+    wp, wn = width(3.6 * count / 128), width(0.8 * count / 128)
     return [f"* {data}, {plural(count)}" + (": minimum" if wp == wn == 0.15 else ""),
             mos(f"Xd{side}{line}_p", out, data, "vref", "vref", "pmos", wp),
             mos(f"Xd{side}{line}_n", out, data, "vss", "vss", "nmos", wn)]
@@ -156,10 +156,12 @@ def drivers():
     out += [f".subckt cdac_drivers {DRIVER_PORTS}", ""]
 
     # At k = 4 the tri-stated n halves start together from vin, and top_n ends near 6 mV
-    # above ground at full scale. The halves share the top plate, so a pull-down that
-    # outruns its pull-up drags the other half and the plate below ground (-122 mV at
-    # 1.32 V with a vdd enable). The enable swings to vref, which gives both paths about
-    # vref of gate drive at any supply, and the pull-ups are sized a little stronger.
+    # above ground at full scale and near 14 mV below vref at zero. The halves share the
+    # top plate, so the faster path drags the other half and the plate past its final
+    # level: -122 mV at 1.32 V with a vdd-level enable, +77 mV at 1.08 V with pull-ups
+    # 3.8 times wider. The enable swings to vref, which gives both paths about vref of
+    # gate drive at any supply, and the pull-ups are a little stronger, so the low end
+    # is approached from above and the high end has the 80 mV below vdd to spare.
     out += ["* pull-down enable follows drive_b, as the pull-ups do, at vref level",
             mos("Xenable_p", "enable", "drive_b", "vref", "vref", "pmos", 1.0),
             mos("Xenable_n", "enable", "drive_b", "vss", "vss", "nmos", 0.5), ""]
@@ -168,13 +170,18 @@ def drivers():
             mos("Xdpbalance", "bpbalance", "enable", "vss", "vss", "nmos", 0.15), ""]
 
     out += ["* drivers from vref: the 128-unit half sees about 1.5 kOhm at slow,",
-            "* smaller groups scale down to minimum width"]
+            "* smaller groups scale down to minimum width; each pull-up holds its half",
+            "* against the other half's pull-down, which has vdd of gate drive to its vref"]
     for side in "pn":
         for line in range(LINES):
             out += driver(side, line)
-        out += [f"* lift driver, minimum",
-                mos(f"Xd{side}lift_p", f"b{side}lift", "lift", "vref", "vref", "pmos", 0.15),
-                mos(f"Xd{side}lift_n", f"b{side}lift", "lift", "vss", "vss", "nmos", 0.15)]
+        # A falling lift edge of 0.2 ns reached the top plate before the drivers of the
+        # other lines could hold their bottoms, and pulled it four times its 2 mV share
+        # below ground at 0 V input. The rising edge stays fast, since it must overlap the
+        # charge that the opening top switch leaves on the plate.
+        out += [f"* lift driver, fast pull-up, long pull-down so that the return takes a few ns",
+                mos(f"Xd{side}lift_p", f"b{side}lift", f"lift_{side}", "vref", "vref", "pmos", 0.15),
+                mos(f"Xd{side}lift_n", f"b{side}lift", f"lift_{side}", "vss", "vss", "nmos", 0.15, 3.0)]
     out += [".ends cdac_drivers"]
     return "\n".join(out) + "\n"
 

@@ -10,7 +10,8 @@ module sar_logic #(
     output logic        track_n,
     output logic        track_bottom,
     output logic        drive,
-    output logic        lift,
+    output logic        lift_p,
+    output logic        lift_n,
     output logic        comp_clk,
     output logic [16:0] dp,
     output logic [16:0] dn,
@@ -34,7 +35,6 @@ module sar_logic #(
     logic [3:0] upcoming;
     logic       sampling;
     logic       returning;
-    logic       searching;
     logic       bottom_request;
     logic       clk_n;
     logic       dac_clk;
@@ -65,16 +65,17 @@ module sar_logic #(
         else if (running)
             cycle <= next_cycle;
 
-    // top switches and lift
+    // top switches and lifts
     // Each line is a kit flop of its own, instantiated so that synthesis cannot merge
-    // them. They are high through reset, so each is taken from Q_N. track_n closes one
-    // cycle before track_p, at the same edge that tri-states the bottom-sampled drivers,
-    // so top_n sits on vcm while the n bottoms go back to vin. The lifts return to
-    // ground on that edge too and step to vref as both top switches open. The priming
-    // cycles after reset (14 and 15) keep every switch open and every lift at ground.
+    // them. They are high through reset, so each is taken from Q_N. Both lifts step to
+    // vref as the top switches open, at sampling and at the start of priming, and each
+    // returns to ground as its own top switch closes. track_n and lift_n return at the
+    // edge of cycle 0 that tri-states the bottom-sampled drivers, so top_n sits on vcm
+    // while the n bottoms go back to vin, and the n lift moves while those bottoms
+    // float. track_p and lift_p return at cycle 1, so a p plate at 0 V input keeps its
+    // lift while the p bottoms go back to vin.
     assign sampling = following == 4'd1 || following == 4'd2;
     assign returning = following == 4'd0 || sampling;
-    assign searching = following >= 4'd3 && following <= LAST;
 
     sg13g2_dfrbp_1 track_p_flop (
         .Q(), .Q_N(track_p), .CLK(clk), .D(starting && !sampling), .RESET_B(rst_n)
@@ -84,8 +85,12 @@ module sar_logic #(
         .Q(), .Q_N(track_n), .CLK(clk), .D(starting && !returning), .RESET_B(rst_n)
     );
 
-    sg13g2_dfrbp_1 lift_flop (
-        .Q(), .Q_N(lift), .CLK(clk), .D(starting && searching), .RESET_B(rst_n)
+    sg13g2_dfrbp_1 lift_p_flop (
+        .Q(), .Q_N(lift_p), .CLK(clk), .D(starting && !sampling), .RESET_B(rst_n)
+    );
+
+    sg13g2_dfrbp_1 lift_n_flop (
+        .Q(), .Q_N(lift_n), .CLK(clk), .D(starting && !returning), .RESET_B(rst_n)
     );
 
     // bottom switches and drivers

@@ -5,7 +5,7 @@
 // each output bit with an int shift
 module sar_logic_cosim (
     input  logic [2:0]  inputs,
-    output logic [25:0] outputs_analog,
+    output logic [26:0] outputs_analog,
     output logic [24:0] outputs_digital
 );
 
@@ -13,7 +13,8 @@ module sar_logic_cosim (
     logic        track_n;
     logic        track_bottom;
     logic        drive;
-    logic        lift;
+    logic        lift_p;
+    logic        lift_n;
     logic        comp_clk;
     logic [16:0] dp;
     logic [16:0] dn;
@@ -28,7 +29,8 @@ module sar_logic_cosim (
         .track_n     (track_n),
         .track_bottom(track_bottom),
         .drive       (drive),
-        .lift        (lift),
+        .lift_p      (lift_p),
+        .lift_n      (lift_n),
         .comp_clk    (comp_clk),
         .dp          (dp),
         .dn          (dn),
@@ -36,7 +38,7 @@ module sar_logic_cosim (
         .valid       (valid)
     );
 
-    assign outputs_analog = {track_p, track_n, track_bottom, drive, lift, comp_clk, dp, dn[16:14]};
+    assign outputs_analog = {track_p, track_n, track_bottom, drive, lift_p, lift_n, comp_clk, dp, dn[16:14]};
     assign outputs_digital = {dn[13:0], data, valid};
 
 endmodule
