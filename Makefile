@@ -3,12 +3,16 @@ SHELL := /bin/bash
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+# python with the klayout module
+PYTHON_EXE ?= $(PYTHON)
 
 COSIM := build/cosim/sar_logic_cosim.so
 SYNTH := build/synth/sar_logic.spice
+LAYOUT := build/layout/cdac.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-.PHONY: all cosim synth check-array sim continuous long-reset test clean
+.PHONY: all cosim synth layout rules check-array sim continuous long-reset test clean
 
 all: cosim synth
 
@@ -25,6 +29,19 @@ $(COSIM): rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 	cd $(dir $@) && ngspice vlnggen -- -sv -Wno-COMBDLY --top-module sar_logic_cosim \
 		sar_logic_cosim.v sar_logic.v > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
 	test -f $@
+
+layout: $(LAYOUT)
+
+# magic reports a script error in its log and still exits 0
+$(LAYOUT): layout/cdac.tcl
+	mkdir -p $(dir $@) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl > $(dir $@)magic.log 2>&1 </dev/null
+	! grep -i -A2 'error' $(dir $@)magic.log
+	test -f $@
+
+# LU.b and the wide-line spacing rules of the specification
+rules: $(LAYOUT)
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT)
 
 $(SYNTH): rtl/sar_logic.sv rtl/synth.tcl rtl/netlist_spice.py
 	mkdir -p $(dir $@)
@@ -48,7 +65,7 @@ continuous: cosim
 long-reset: cosim
 	$(PYTHON) benches/long_reset.py build/long_reset
 
-test: all check-array
+test: all check-array layout rules
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/adc.toml
 
