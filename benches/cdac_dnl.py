@@ -171,13 +171,22 @@ def report(p, n, ground):
 
 
 def source(netlist):
-    """Which cdac netlist the run reads; only the schematic carries estimated wire loads."""
+    """Which cdac netlist the run reads.
+
+    The drawn cell's schematic holds no capacitor element of its own (the units are cap_cmim
+    subcircuits, and its wire loads went when it was drawn), while Magic's extraction always
+    adds wiring capacitors. Only the cdac subcircuit is read, since the driver leaf beside it
+    keeps estimated loads either way.
+    """
     text = Path(netlist).read_text(errors="replace")
-    if not re.search(r"(?im)^\.subckt\s+cdac\b", text):
+    body = re.search(r"(?ims)^\.subckt\s+cdac\s(.*?)^\.ends\b", text)
+    if not body:
         raise WeightError(f"{netlist}: no cdac subcircuit")
-    if re.search(r"(?im)^x\S*\s.*\bcparasitic\b", text):
-        return "schematic with estimated wire loads, standing in until the array is drawn and extracted"
-    return "extracted layout"
+    if not re.search(r"(?im)^x\S*\s.*\bcap_cmim\b", body.group(1)):
+        raise WeightError(f"{netlist}: the cdac subcircuit holds no cap_cmim unit")
+    if re.search(r"(?im)^c\S*\s+\S+\s+\S+\s+\S", body.group(1)):
+        return "extracted layout"
+    return "schematic, no wiring capacitance (the layout key is missing in the configuration)"
 
 
 def main():

@@ -65,15 +65,13 @@ def array(side, top):
     return lines
 
 
-def bottom_wires(side):
-    lines = []
-    for line in range(LINES):
-        count = units(line)
-        lines += wire(f"b{side}{line}", 2 + 0.4 * count,
-                      f"bottom plates and routing, 0.4 fF a unit plus 2 fF")
-    lines += wire(f"b{side}lift", 2.4, "bottom plate and routing")
+def driver_wires(side):
+    nets = [f"b{side}{line}" for line in range(LINES)] + [f"b{side}lift"]
     if side == "p":
-        lines += wire("bpbalance", 2 + 0.4 * BALANCE_P, "bottom plates and routing, 0.4 fF a unit plus 2 fF")
+        nets.append("bpbalance")
+    lines = []
+    for net in nets:
+        lines += wire(net, 3, "route from the driver to its bus end beside the array, estimate")
     return lines
 
 
@@ -100,9 +98,9 @@ def bottom_switch(side, line):
             mos(f"Xs{side}{line}", f"b{side}{line}", "gate_bottom", "vin", "vss", "nmos", w)]
 
 
-# fixed top-plate capacitance, in units, on each side: 3.9 from this netlist's switches
-# and wires and 4.7 from the comparator's input pair, an estimate until the array is extracted
-P_ESTIMATE = 8.6
+# fixed top-plate capacitance, in units, on each side: 4.3 from the extracted cdac
+# (benches/cdac_fixed.sp at typical) and 4.7 from the comparator's input pair
+P_ESTIMATE = 9.0
 
 
 def transfer():
@@ -116,7 +114,7 @@ def transfer():
     slope = P_ESTIMATE - 1 - sampled
     offset = at_vref + 1 - P_ESTIMATE / 2
     errors = ", ".join(f"{slope * x + offset:+.2f}" for x in (0.0, 0.5, 1.0))
-    return [f"* transfer: p = {P_ESTIMATE:g} units (estimate), n_s = {sampled}, n_v = {at_vref};",
+    return [f"* transfer: p = {P_ESTIMATE:g} units, n_s = {sampled}, n_v = {at_vref};",
             f"* linear transfer error at 0, 0.5 and 1.0 of full scale: {errors} LSB"]
 
 
@@ -141,12 +139,6 @@ def netlist():
     out += ["* balance bottoms, 2 units: sampled with the p lines through a minimum switch, as",
             "* the 2-unit lines are",
             mos("Xspbalance", "bpbalance", "gate_bottom", "vin", "vss", "nmos", 0.15)]
-    out.append("")
-
-    out += wire("top_p", 34, "top plate over the array and to the comparator, estimate")
-    out += wire("top_n", 34, "top plate over the array and to the comparator, estimate")
-    for side in "pn":
-        out += bottom_wires(side)
     out += [".ends cdac"]
     return "\n".join(out) + "\n"
 
@@ -173,6 +165,9 @@ def drivers():
         out += [f"* lift driver, minimum",
                 mos(f"Xd{side}lift_p", f"b{side}lift", "lift", "vref", "vref", "pmos", 0.15),
                 mos(f"Xd{side}lift_n", f"b{side}lift", "lift", "vss", "vss", "nmos", 0.15)]
+    out.append("")
+    for side in "pn":
+        out += driver_wires(side)
     out += [".ends cdac_drivers"]
     return "\n".join(out) + "\n"
 

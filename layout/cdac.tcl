@@ -75,11 +75,17 @@ set nmos(1.0) [generate sg13_lv_nmos w 1.0 l 0.13 guard 1]
 array set gate_y {0.15 0.55 0.25 0.55 0.5 0.65 1.0 0.72}
 array set ring_half {0.15 1.1 0.25 1.1 0.5 1.2 1.0 1.27}
 
-# unit map of one half, column c and row r counted from the comparator axis
+# Unit map of one half, column c and row r counted from the comparator axis. Columns go in
+# mirrored pairs from the ring inwards, and the MSB halves share the two split pairs row by
+# row, so that each half has as many units beside the ring as the other.
 proc line_at {c r} {
-    set pairs {0 1 0 1 2 3 4 5 3 2 1 0 1 0}
-    if {$c < 14} {return [lindex $pairs $c]}
-    if {$c > 17} {return [lindex $pairs [expr {31 - $c}]]}
+    set pairs {split 1 0 0 2 3 4 5 3 2 1 1 0 split}
+    if {$c < 14 || $c > 17} {
+        set mirrored [expr {$c > 17}]
+        set line [lindex $pairs [expr {$mirrored ? 31 - $c : $c}]]
+        if {$line eq "split"} {return [expr {($r + $mirrored) % 2}]}
+        return $line
+    }
     if {$c == 14} {return [expr {$r % 2 ? 7 : 6}]}
     if {$c == 17} {return [expr {$r % 2 ? 6 : 7}]}
     if {$c == 15} {return [lindex {8 9 10 8 9 11 12 14 15 13 11 9 8 10 9 8} $r]}
@@ -156,15 +162,13 @@ foreach side {p n} {
     }
 }
 
-# top plates: one TopMetal1 mesh over each half, reaching the balance units in the ring
+# Top plates: TopMetal1 down each column of a half, joined by TopMetal2 along the row at the
+# axis. TopMetal1 links across a row would couple every plate margin that they cross to the
+# top plate, and the units at the ring have one link fewer than the rest, which made the two
+# halves of the MSB pair differ by 0.2 units.
 foreach side {p n} {
-    set low [expr {17 * $pitch - 1.2}]
-    set high [expr {32 * $pitch + 1.2}]
-    for {set j 17} {$j <= 32} {incr j} {
-        rect $side m6 [expr {$pitch - 1.2}] [expr {$j * $pitch - 1.2}] [expr {32 * $pitch + 1.2}] [expr {$j * $pitch + 1.2}]
-    }
     for {set i 1} {$i <= 32} {incr i} {
-        rect $side m6 [expr {$i * $pitch - 1.2}] $low [expr {$i * $pitch + 1.2}] $high
+        rect $side m6 [expr {$i * $pitch - 1.2}] [expr {17 * $pitch - 1.2}] [expr {$i * $pitch + 1.2}] [expr {32 * $pitch + 1.2}]
     }
 }
 foreach i $balance_columns {
@@ -271,18 +275,18 @@ rect p m4 [expr {$rail_vin_x - 0.3}] [expr {$ring * $pitch - $vin_rail}] [expr {
 pin p m4 $rail_gate_x $axis 0.3 gate_bottom
 pin p m4 $rail_vin_x [expr {$axis + 6.0}] 0.3 vin
 
-# top plates out to the comparator side on TopMetal2 over the ring, then down to the top switches
+# top plates out to the comparator side over the ring, then down to the top switches
 set stack_x -6.0
 set top_x -12.0
 foreach side {p n} {
     set y [expr {17 * $pitch}]
-    rect $side m7 [expr {$stack_x - 1.0}] [expr {$y - 1.0}] [expr {1.5 * $pitch + 1.0}] [expr {$y + 1.0}]
+    rect $side m7 [expr {$stack_x - 1.0}] [expr {$y - 1.0}] [expr {$ring * $pitch}] [expr {$y + 1.0}]
     square $side m6 $stack_x $y 1.0
     square $side m5 $stack_x $y 0.5
     stack $side $stack_x $y 2 5
     square $side via5 $stack_x $y 0.31
     square $side via6 $stack_x $y 0.95
-    square $side via6 [expr {1.5 * $pitch}] $y 0.95
+    for {set i 1} {$i <= 32} {incr i} {square $side via6 [expr {$i * $pitch}] $y 0.95}
     pin $side m7 -2.0 $y 1.0 top_$side
 
     place $side $nmos(1.0) $top_x $y

@@ -237,19 +237,44 @@ def test_line_below_ground_run_fails(tmp_path):
 
 # netlist and simulation
 
-def test_source_tells_schematic_from_extracted(tmp_path):
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(".subckt cdac top_p vss\nXc top_p b cap_cmim w=2.8u l=2.8u\n"
-                         "Xw_top_p top_p vss cparasitic c=34f\n.ends cdac\n")
-    extracted = tmp_path / "extracted.spice"
-    extracted.write_text(".subckt cdac top_p vss\nXc top_p b cap_cmim w=2.8u l=2.8u\n"
-                         "C1 top_p vss 34f\n.ends cdac\n")
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt comparator inp inn\n.ends comparator\n")
+EXTRACTED = (".subckt cdac top_p bp0 vss\nX1 top_p bp0 cap_cmim w=2.8u l=2.8u\n"
+             "Cw0 bp0 top_p 1e-15\n.ends\n")
+DRIVERS = (".subckt cdac_drivers bp0 dp0 vref vss\nXdp0_p bp0 dp0 vref vref sg13_lv_pmos w=2u l=0.13u\n"
+           "Xw_bp0 bp0 vss cparasitic c=3f\n.ends cdac_drivers\n")
+
+
+@pytest.mark.parametrize("drivers_first", [True, False])
+def test_source_tells_schematic_from_extracted(tmp_path, drivers_first):
+    # the driver leaf keeps its estimated loads beside either cdac, before or after it
+    def netlist(name, cdac):
+        path = tmp_path / name
+        path.write_text(DRIVERS + cdac if drivers_first else cdac + DRIVERS)
+        return path
+
+    schematic = netlist("schematic.spice", ".subckt cdac top_p bp0 vss\n"
+                        "Xc top_p bp0 cap_cmim w=2.8u l=2.8u\n.ends cdac\n")
+    extracted = netlist("extracted.spice", "* cdac, extracted by Magic\n.subckt cdac top_p bp0 vss\n"
+                        "X1 top_p bp0 cap_cmim w=2.8u l=2.8u\nCw0 bp0 top_p 6.96e-14\n.ends\n")
     assert source(schematic).startswith("schematic")
     assert source(extracted) == "extracted layout"
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt comparator inp inn\n.ends comparator\n",
+    ".subckt cdac_drivers bp0 vss\nC1 bp0 vss 3f\n.ends\n",
+    ".subckt cdac top_p vss\nC1 top_p vss 34f\n.ends cdac\n",
+    ".subckt cdac top_p bp0 vss\nXc top_p bp0 cap_cmim w=2.8u l=2.8u\n",
+])
+def test_source_without_a_cdac_array_fails(tmp_path, text):
+    path = tmp_path / "other.spice"
+    path.write_text(text)
     with pytest.raises(WeightError):
-        source(other)
+        source(path)
+
+
+def test_source_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        source(tmp_path / "missing.spice")
 
 
 @pytest.mark.parametrize("script", [
@@ -274,7 +299,7 @@ def test_failed_simulation_exits(tmp_path, monkeypatch, script):
 
 def test_bench_prints_figure_and_rejects_nominal_sample(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cdac top_p vss\nXw_top_p top_p vss cparasitic c=34f\n.ends cdac\n")
+    netlist.write_text(EXTRACTED)
     heavier = list(NOMINAL)
     heavier[1] += 1
     monkeypatch.setattr(cdac_dnl, "simulate", lambda folder, text: write_runs(folder, NOMINAL, heavier))
@@ -283,7 +308,7 @@ def test_bench_prints_figure_and_rejects_nominal_sample(tmp_path, monkeypatch, c
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
     cdac_dnl.main()
     printed = capsys.readouterr().out
-    assert "cdac netlist: schematic" in printed
+    assert "cdac netlist: extracted layout" in printed
     assert "largest at code 512: +0.9980 LSB" in printed
     assert printed.rstrip().endswith("dnl_lsb = 0.9980")
 
@@ -305,7 +330,7 @@ def run_module(tmp_path, monkeypatch):
     fake.write_text(f"#!/bin/sh\ncp {tables}/*.txt .\n")
     fake.chmod(0o755)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cdac top_p vss\nXw_top_p top_p vss cparasitic c=34f\n.ends cdac\n")
+    netlist.write_text(EXTRACTED)
     environment = {"PATH": f"{tools}:/usr/bin:/bin", "SIGNOFF_DIR": str(run), "SIGNOFF_VDD": "1.08",
                    "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
                    "SIGNOFF_SEED": "1", "PYTHONPATH": str(Path(__file__).resolve().parent.parent)}
