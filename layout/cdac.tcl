@@ -86,22 +86,47 @@ proc line_at {c r} {
         if {$line eq "split"} {return [expr {($r + $mirrored) % 2}]}
         return $line
     }
-    if {$c == 14} {return [expr {$r % 2 ? 7 : 6}]}
-    if {$c == 17} {return [expr {$r % 2 ? 6 : 7}]}
-    if {$c == 15} {return [lindex {8 9 10 8 9 11 12 14 15 13 11 9 8 10 9 8} $r]}
-    return [lindex {8 9 10 8 9 11 13 16 lift 12 11 9 8 10 9 8} $r]
+    if {$c == 14} {return [lindex {8 6 6 10 6 8 6 12 14 6 8 6 10 6 8 6} $r]}
+    if {$c == 15} {return [lindex {9 7 7 11 7 9 7 13 16 7 9 7 11 7 9 7} $r]}
+    if {$c == 16} {return [lindex {7 9 7 11 7 9 7 lift 13 7 9 7 11 7 7 9} $r]}
+    return [lindex {6 8 6 10 6 8 6 15 12 6 8 6 10 6 6 8} $r]
+}
+
+array set halves {0 128 1 128 2 64 3 64 4 32 5 32 6 16 7 16 8 8 9 8 10 4 11 4 12 2 13 2 14 1 15 1 16 1 lift 1 balance 0}
+
+# Tracks of a column, larger lines nearest its centre. A track near the edge of the plates
+# couples more to the top plate, so the few units of a small line take that place.
+proc track_offsets {nets} {
+    global halves track_pitch
+    set count [llength $nets]
+    set places {}
+    for {set k 0} {$k < $count} {incr k} {lappend places [expr {($k - ($count - 1) / 2.0) * $track_pitch}]}
+    set places [lsort -real -command {apply {{a b} {
+        set order [expr {abs($a) - abs($b)}]
+        expr {$order < -1e-9 ? -1 : $order > 1e-9 ? 1 : $a < $b ? -1 : 1}
+    }}} $places]
+    set nets [lsort -command {apply {{a b} {
+        global halves
+        expr {$halves($b) - $halves($a) ? $halves($b) - $halves($a) : [string compare $a $b]}
+    }}} $nets]
+    set offsets {}
+    foreach net $nets place $places {lappend offsets $net $place}
+    return $offsets
 }
 
 set buses {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 lift balance}
-set balance_first [expr {17 - ($balance_p + 1) / 2}]
-set balance_columns {}
-for {set k 0} {$k < $balance_p} {incr k} {lappend balance_columns [expr {$balance_first + $k}]}
+# Balance units sit in the ring columns from the axis outwards, left and right in turn, where
+# the top plate's TopMetal2 row reaches them and no core plate sees their links.
+set balance_units {}
+for {set k 0} {$k < $balance_p} {incr k} {
+    lappend balance_units [list [expr {$k % 2 ? $ring : 0}] [expr {17 + $k / 2}]]
+}
 
 # cell position of a unit: P core rows 17 to 32, N core rows 16 to 1, ring all round
 proc kind_at {i j} {
-    global ring balance_columns
-    if {$j == $ring && [lsearch $balance_columns $i] >= 0} {return balance_p}
-    if {$j == 0 && $i == 16} {return balance_n}
+    global ring balance_units
+    if {[lsearch $balance_units [list $i $j]] >= 0} {return balance_p}
+    if {$i == $ring && $j == 16} {return balance_n}
     if {$i == 0 || $j == 0 || $i == $ring || $j == $ring} {return dummy}
     return core
 }
@@ -127,13 +152,9 @@ foreach side {p n} {
         for {set r 15} {$r >= 0} {incr r -1} {
             set lowest([line_at $c $r]) [expr {17 + $r}]
         }
-        if {$side eq "p" && [lsearch $balance_columns $i] >= 0} {set lowest(balance) $ring}
-        set nets [lsort -dictionary [array names lowest]]
-        set count [llength $nets]
+        array set offset [track_offsets [array names lowest]]
         set x [expr {$i * $pitch}]
-        for {set k 0} {$k < $count} {incr k} {
-            set net [lindex $nets $k]
-            set offset($net) [expr {($k - ($count - 1) / 2.0) * $track_pitch}]
+        foreach net [array names lowest] {
             set xt [expr {$x + $offset($net)}]
             set y0 [expr {$lowest($net) * $pitch - 1.85}]
             set y1 [expr {[bus_y $net] + 0.15}]
@@ -144,14 +165,11 @@ foreach side {p n} {
             set xt [expr {$x + $offset([line_at $c $r])}]
             square $side via4 $xt [expr {(17 + $r) * $pitch - 1.7}] 0.1
         }
-        if {$side eq "p" && [lsearch $balance_columns $i] >= 0} {
-            square p via4 [expr {$x + $offset(balance)}] [expr {$ring * $pitch - 1.7}] 0.1
-        }
     }
 }
 
 # buses, Metal3, labelled at the driver end
-set bus_left [expr {$pitch - 2.0}]
+set bus_left -0.5
 set bus_right [expr {$ring * $pitch + 4.0}]
 foreach side {p n} {
     foreach net $buses {
@@ -168,16 +186,29 @@ foreach side {p n} {
 # halves of the MSB pair differ by 0.2 units.
 foreach side {p n} {
     for {set i 1} {$i <= 32} {incr i} {
-        rect $side m6 [expr {$i * $pitch - 1.2}] [expr {17 * $pitch - 1.2}] [expr {$i * $pitch + 1.2}] [expr {32 * $pitch + 1.2}]
+        set left [expr {$i == 1 ? 1.2 + 0.55 : 1.2}]
+        set right [expr {$i == 32 ? 1.2 + 0.55 : 1.2}]
+        rect $side m6 [expr {$i * $pitch - $left}] [expr {17 * $pitch - 1.2}] [expr {$i * $pitch + $right}] [expr {32 * $pitch + 1.2}]
     }
 }
-foreach i $balance_columns {
-    rect p m6 [expr {$i * $pitch - 1.2}] [expr {32 * $pitch}] [expr {$i * $pitch + 1.2}] [expr {$ring * $pitch + 1.2}]
+# balance units: tops to the TopMetal2 row, bottoms down a track in their ring column
+foreach i [list 0 $ring] {
+    set rows {}
+    foreach unit $balance_units {
+        if {[lindex $unit 0] == $i} {lappend rows [lindex $unit 1]}
+    }
+    if {![llength $rows]} continue
+    set x [expr {$i * $pitch}]
+    set top [expr {max([join $rows ,])}]
+    rect p m7 [expr {$x - 1.0}] [expr {17 * $pitch - 1.0}] [expr {$x + 1.0}] [expr {$top * $pitch + 1.0}]
+    rect p m4 [expr {$x - 0.1}] [expr {17 * $pitch - 1.85}] [expr {$x + 0.1}] [expr {[bus_y balance] + 0.15}]
+    square p via3 $x [bus_y balance] 0.1
+    foreach j $rows {
+        square p via6 $x [expr {$j * $pitch}] 0.95
+        square p via4 $x [expr {$j * $pitch - 1.7}] 0.1
+    }
 }
-set first [lindex $balance_columns 0]
-set last [lindex $balance_columns end]
-rect p m6 [expr {$first * $pitch}] [expr {$ring * $pitch - 1.2}] [expr {$last * $pitch}] [expr {$ring * $pitch + 1.2}]
-rect n m6 [expr {16 * $pitch - 1.2}] [expr {32 * $pitch}] [expr {16 * $pitch + 1.2}] [expr {$ring * $pitch + 1.2}]
+square n via6 [expr {$ring * $pitch}] [expr {17 * $pitch}] 0.95
 
 # dummy ring: Metal5 plates and TopMetal1 pads joined all round, TopVia1 in every gap
 set around {}
@@ -242,14 +273,12 @@ proc switch_width {count} {
     return [expr {max(0.15, floor($count * 0.5 / 128 * 20 + 0.5) / 20)}]
 }
 
-array set halves {0 128 1 128 2 64 3 64 4 32 5 32 6 16 7 16 8 8 9 8 10 4 11 4 12 2 13 2 14 1 15 1 16 1 balance 2}
 set switched(p) [list 12 13 14 15 16 balance]
 set switched(n) [list 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16]
 foreach side {p n} {
     set xs [expr {2 * $pitch}]
     foreach net $switched($side) {
         set width [switch_width $halves($net)]
-        if {$net eq "balance"} {set width 0.15}
         bottom_switch $side $xs $net $width
         set xs [expr {$xs + $switch_pitch}]
     }
@@ -280,7 +309,7 @@ set stack_x -6.0
 set top_x -12.0
 foreach side {p n} {
     set y [expr {17 * $pitch}]
-    rect $side m7 [expr {$stack_x - 1.0}] [expr {$y - 1.0}] [expr {$ring * $pitch}] [expr {$y + 1.0}]
+    rect $side m7 [expr {$stack_x - 1.0}] [expr {$y - 1.0}] [expr {$ring * $pitch + 1.0}] [expr {$y + 1.0}]
     square $side m6 $stack_x $y 1.0
     square $side m5 $stack_x $y 0.5
     stack $side $stack_x $y 2 5
@@ -302,13 +331,14 @@ stack p $rail_vin_x $y 2 4
 rect n m2 [expr {$top_x - 4.0}] [expr {$y - 0.1}] [expr {$top_x - 0.2}] [expr {$y + 0.1}]
 pin n m2 [expr {$top_x - 3.9}] $y 0.1 vcm
 
-# guard rings of the top switches joined, and down to the ring plate beside them
+# guard rings of the top switches joined, and to the ring plates on either side of the P balance unit
 set xg [expr {$top_x - 0.765}]
 rect p m1 [expr {$xg - 0.08}] [expr {16 * $pitch}] [expr {$xg + 0.08}] [expr {17 * $pitch}]
 stack p $xg $axis 1 4
 rect p m4 [expr {$xg - 0.15}] [expr {$axis - 0.15}] -0.85 [expr {$axis + 0.15}]
-rect p m4 -1.15 [expr {$axis - 0.15}] -0.85 [expr {17 * $pitch - 1.55}]
-square p via4 -1.0 [expr {17 * $pitch - 1.7}] 0.1
+rect p m4 -1.15 [expr {16 * $pitch + 1.55}] -0.85 [expr {18 * $pitch - 1.55}]
+square p via4 -1.0 [expr {16 * $pitch + 1.7}] 0.1
+square p via4 -1.0 [expr {18 * $pitch - 1.7}] 0.1
 
 select top cell
 gds write $output
