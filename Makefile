@@ -65,8 +65,10 @@ continuous: cosim
 long-reset: cosim
 	$(PYTHON) benches/long_reset.py build/long_reset
 
+# a failed configuration stops here, since CI reads the verdict of the last one alone
 test: all check-array layout rules
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/cdac.toml
 	signoff run signoff/adc.toml
 
 clean:

@@ -50,7 +50,8 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 | command | what it does |
 |---|---|
 | `make sim` | builds the logic and converts a default input (0.3335 V) on the whole converter at the typical corner, printing the code |
-| `make test` | runs the Python tests, then `signoff run signoff/adc.toml` |
+| `make test` | builds the cdac layout, checks it with layout/rules.py, runs the Python tests, then `signoff run` on signoff/cdac.toml and signoff/adc.toml |
+| `make layout`, `make rules` | the cdac GDS from layout/cdac.tcl in Magic (build/layout/cdac.gds), and the LU.b and wide-line spacing check on it |
 | `make cosim`, `make synth` | the co-simulated logic for the every-corner benches, and the gate-level logic for the whole bench |
 | `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending |
 
@@ -68,7 +69,8 @@ Each bench runs one ngspice process on one thread per run. The times of static, 
 | comparator_offset | deck | comparator with buffered clock and output loads, trip point by twelve halvings of the differential input | offset_mv, tail_vds_mv | 3.9 min for 30 samples at slow |
 | comparator_delay | deck | 1 mV after a -50 mV decision, estimated wire loads | decision_ns, tail_vds_mv | 4 s |
 | comparator_noise | deck | .noise of the preamp, and the latch's integrating nodes referred through the preamp gain; an estimate | noise_uv | 1 s a corner |
-| cdac_dnl | command, `python3 -m measure.cdac_dnl` | AC share of each cdac line on its floating top plate under the kit's cap_cmim mismatch, less a run with every bottom at ground, then the DNL of the transfer of both arrays (schematic until the array is drawn) | dnl_lsb | 2.6 s a sample |
+| cdac_dnl | command, `python3 -m measure.cdac_dnl` | AC share of each cdac line on its floating top plate under the kit's cap_cmim mismatch, less a run with every bottom at ground, then the DNL of the transfer of both arrays, on the extracted array | dnl_lsb | 2.6 s a sample |
+| cdac_fixed | deck, signoff/cdac.toml | AC share of all bottoms of one side on its floating top plate, extracted cdac alone | top_p_fixed_units, top_n_fixed_units | about 1 s a corner |
 
 ## Layout of the repository
 
@@ -78,5 +80,6 @@ Each bench runs one ngspice process on one thread per run. The times of static, 
 | rtl/ | sar_logic.sv, its co-simulation wrapper and its synthesis script |
 | benches/ | ngspice decks and the command benches |
 | measure/ | Python measurement code, tested in tests/ |
-| signoff/ | the configuration, the copied limits and the pending list |
+| layout/ | the Magic Tcl script of the cdac and the script that measures LU.b and the wide-line spacing rules |
+| signoff/ | the configurations, the copied limits and the pending list |
 | doc/ | datasheet, design review table, design notes |
