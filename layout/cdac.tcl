@@ -115,8 +115,9 @@ proc track_offsets {nets} {
 }
 
 set buses {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 lift balance}
-# Balance units sit in the ring columns from the axis outwards, left and right in turn, where
-# the top plate's TopMetal2 row reaches them and no core plate sees their links.
+# P balance units sit in the ring columns from the axis outwards, left and right in turn, and
+# the N balance unit in the right one beside the axis. The top plate's TopMetal2 row reaches
+# them there, and no core plate sees their links.
 set balance_units {}
 for {set k 0} {$k < $balance_p} {incr k} {
     lappend balance_units [list [expr {$k % 2 ? $ring : 0}] [expr {17 + $k / 2}]]
@@ -181,9 +182,10 @@ foreach side {p n} {
 }
 
 # Top plates: TopMetal1 down each column of a half, joined by TopMetal2 along the row at the
-# axis. TopMetal1 links across a row would couple every plate margin that they cross to the
-# top plate, and the units at the ring have one link fewer than the rest, which made the two
-# halves of the MSB pair differ by 0.2 units.
+# axis. TopMetal1 links across a row would couple the plate margins under them to the top
+# plate, and the units beside the ring, with one link fewer, would weigh less than the rest.
+# The outer columns are widened toward the ring for the same reason, since their plates see
+# no neighbouring column there.
 foreach side {p n} {
     for {set i 1} {$i <= 32} {incr i} {
         set left [expr {$i == 1 ? 1.2 + 0.55 : 1.2}]
@@ -199,7 +201,7 @@ foreach i [list 0 $ring] {
     }
     if {![llength $rows]} continue
     set x [expr {$i * $pitch}]
-    set top [expr {max([join $rows ,])}]
+    set top [tcl::mathfunc::max {*}$rows]
     rect p m7 [expr {$x - 1.0}] [expr {17 * $pitch - 1.0}] [expr {$x + 1.0}] [expr {$top * $pitch + 1.0}]
     rect p m4 [expr {$x - 0.1}] [expr {17 * $pitch - 1.85}] [expr {$x + 0.1}] [expr {[bus_y balance] + 0.15}]
     square p via3 $x [bus_y balance] 0.1
@@ -336,9 +338,10 @@ set xg [expr {$top_x - 0.765}]
 rect p m1 [expr {$xg - 0.08}] [expr {16 * $pitch}] [expr {$xg + 0.08}] [expr {17 * $pitch}]
 stack p $xg $axis 1 4
 rect p m4 [expr {$xg - 0.15}] [expr {$axis - 0.15}] -0.85 [expr {$axis + 0.15}]
-rect p m4 -1.15 [expr {16 * $pitch + 1.55}] -0.85 [expr {18 * $pitch - 1.55}]
+set above [expr {17 + ($balance_p + 1) / 2}]
+rect p m4 -1.15 [expr {16 * $pitch + 1.55}] -0.85 [expr {$above * $pitch - 1.55}]
 square p via4 -1.0 [expr {16 * $pitch + 1.7}] 0.1
-square p via4 -1.0 [expr {18 * $pitch - 1.7}] 0.1
+square p via4 -1.0 [expr {$above * $pitch - 1.7}] 0.1
 
 select top cell
 gds write $output
