@@ -10,6 +10,8 @@ set axis [expr {16.5 * $pitch}]
 set track_pitch 0.42
 set bus_pitch 0.8
 set switch_pitch 6.0
+# row of the TopMetal2 that joins the P columns, one row off the axis to keep it away from the N one
+set strap 18
 
 drc off
 snap internal
@@ -120,14 +122,14 @@ set buses {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 lift balance}
 # them there, and no core plate sees their links.
 set balance_units {}
 for {set k 0} {$k < $balance_p} {incr k} {
-    lappend balance_units [list [expr {$k % 2 ? $ring : 0}] [expr {17 + $k / 2}]]
+    lappend balance_units [list [expr {$k % 2 ? $ring : 0}] [expr {$strap + $k / 2}]]
 }
 
 # cell position of a unit: P core rows 17 to 32, N core rows 16 to 1, ring all round
 proc kind_at {i j} {
-    global ring balance_units
+    global ring balance_units strap
     if {[lsearch $balance_units [list $i $j]] >= 0} {return balance_p}
-    if {$i == $ring && $j == 16} {return balance_n}
+    if {$i == $ring && $j == $ring - $strap} {return balance_n}
     if {$i == 0 || $j == 0 || $i == $ring || $j == $ring} {return dummy}
     return core
 }
@@ -202,15 +204,15 @@ foreach i [list 0 $ring] {
     if {![llength $rows]} continue
     set x [expr {$i * $pitch}]
     set top [tcl::mathfunc::max {*}$rows]
-    rect p m7 [expr {$x - 1.0}] [expr {17 * $pitch - 1.0}] [expr {$x + 1.0}] [expr {$top * $pitch + 1.0}]
-    rect p m4 [expr {$x - 0.1}] [expr {17 * $pitch - 1.85}] [expr {$x + 0.1}] [expr {[bus_y balance] + 0.15}]
+    rect p m7 [expr {$x - 1.0}] [expr {$strap * $pitch - 1.0}] [expr {$x + 1.0}] [expr {$top * $pitch + 1.0}]
+    rect p m4 [expr {$x - 0.1}] [expr {$strap * $pitch - 1.85}] [expr {$x + 0.1}] [expr {[bus_y balance] + 0.15}]
     square p via3 $x [bus_y balance] 0.1
     foreach j $rows {
         square p via6 $x [expr {$j * $pitch}] 0.95
         square p via4 $x [expr {$j * $pitch - 1.7}] 0.1
     }
 }
-square n via6 [expr {$ring * $pitch}] [expr {17 * $pitch}] 0.95
+square n via6 [expr {$ring * $pitch}] [expr {$strap * $pitch}] 0.95
 
 # dummy ring: Metal5 plates and TopMetal1 pads joined all round, TopVia1 in every gap
 set around {}
@@ -310,7 +312,7 @@ pin p m4 $rail_vin_x [expr {$axis + 6.0}] 0.3 vin
 set stack_x -6.0
 set top_x -12.0
 foreach side {p n} {
-    set y [expr {17 * $pitch}]
+    set y [expr {$strap * $pitch}]
     rect $side m7 [expr {$stack_x - 1.0}] [expr {$y - 1.0}] [expr {$ring * $pitch + 1.0}] [expr {$y + 1.0}]
     square $side m6 $stack_x $y 1.0
     square $side m5 $stack_x $y 0.5
@@ -327,7 +329,7 @@ foreach side {p n} {
     pin $side m2 $top_x [expr {$y + 2.4}] 0.1 gate_$side
 }
 # P switch source to vin, N switch source is vcm
-set y [expr {17 * $pitch}]
+set y [expr {$strap * $pitch}]
 rect p m2 [expr {$rail_vin_x - 0.15}] [expr {$y - 0.1}] [expr {$top_x - 0.2}] [expr {$y + 0.1}]
 stack p $rail_vin_x $y 2 4
 rect n m2 [expr {$top_x - 4.0}] [expr {$y - 0.1}] [expr {$top_x - 0.2}] [expr {$y + 0.1}]
@@ -335,10 +337,10 @@ pin n m2 [expr {$top_x - 3.9}] $y 0.1 vcm
 
 # guard rings of the top switches joined, and to the ring plates on either side of the P balance unit
 set xg [expr {$top_x - 0.765}]
-rect p m1 [expr {$xg - 0.08}] [expr {16 * $pitch}] [expr {$xg + 0.08}] [expr {17 * $pitch}]
+rect p m1 [expr {$xg - 0.08}] [expr {($ring - $strap) * $pitch}] [expr {$xg + 0.08}] [expr {$strap * $pitch}]
 stack p $xg $axis 1 4
 rect p m4 [expr {$xg - 0.15}] [expr {$axis - 0.15}] -0.85 [expr {$axis + 0.15}]
-set above [expr {17 + ($balance_p + 1) / 2}]
+set above [expr {$strap + ($balance_p + 1) / 2}]
 rect p m4 -1.15 [expr {16 * $pitch + 1.55}] -0.85 [expr {$above * $pitch - 1.55}]
 square p via4 -1.0 [expr {16 * $pitch + 1.7}] 0.1
 square p via4 -1.0 [expr {$above * $pitch - 1.7}] 0.1
