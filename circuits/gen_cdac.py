@@ -98,9 +98,9 @@ def bottom_switch(side, line):
             mos(f"Xs{side}{line}", f"b{side}{line}", "gate_bottom", "vin", "vss", "nmos", w)]
 
 
-# fixed top-plate capacitance, in units, on each side: 4.4 from the extracted cdac
+# fixed top-plate capacitance, in units, on each side: 4.0 from the extracted cdac
 # (benches/cdac_fixed.sp at typical) and 4.7 from the comparator's input pair
-P_ESTIMATE = 9.1
+P_ESTIMATE = 8.7
 
 
 def transfer():
