@@ -170,10 +170,12 @@ def drivers():
         # A falling lift edge of 0.2 ns reached the top plate before the drivers of the
         # other lines could hold their bottoms, and pulled it four times its 2 mV share
         # below ground at 0 V input. The rising edge stays fast, since it must overlap the
-        # charge that the opening top switch leaves on the plate.
-        out += [f"* lift driver, fast pull-up, long pull-down so that the return takes a few ns",
+        # charge that the opening top switch leaves on the plate, and the lift line sees
+        # minimum gates, since a long gate there delayed that edge too.
+        out += [f"* lift driver, minimum; an always-on long device slows the return",
                 mos(f"Xd{side}lift_p", f"b{side}lift", f"lift_{side}", "vref", "vref", "pmos", 0.15),
-                mos(f"Xd{side}lift_n", f"b{side}lift", f"lift_{side}", "vss", "vss", "nmos", 0.15, 3.0)]
+                mos(f"Xd{side}lift_n", f"b{side}lift", f"lift_{side}", f"s{side}lift", "vss", "nmos", 0.15),
+                mos(f"Xd{side}lift_r", f"s{side}lift", "vdd", "vss", "vss", "nmos", 0.15, 3.0)]
     out.append("")
     for side in "pn":
         out += driver_wires(side)
