@@ -133,3 +133,39 @@ The first run of .ci/run on a clean clone ended "ci: sign-off did not end OPEN o
 although `signoff run` had ended with SIGNOFF OPEN and every open row pending. The script
 looked for a last line of exactly "SIGNOFF OPEN", while the line goes on with the
 configuration's name and a summary. It now takes the word after SIGNOFF.
+
+Top plates over the whole cycle at 0 V input
+--------------------------------------------
+
+With the precharge gone and the top-plate figures taken from the release of rst_n, the first
+static run at typical read -1.71 mV at 0 V input. The P top switch opened for the priming
+cycles with no lift, and its gate fell in 0.1 ns while it still conducted, so the plate
+followed a dip of the input node. Three further changes were tried, each with the rails
+bench at 1.32 V and 0 V input (typical, schematic logic co-simulated).
+
+- Both top switches closing at k = 0 and the lifts returning at k = 1 left top_p at -11.3 mV:
+  with the N bottoms already on vin, the N lift's return coupled through the N array into
+  vin, and top_p followed it.
+- The P switch back at k = 1 with its lift, and the N switch and lift at k = 0 on a lift
+  line of their own (lift_n), removed that path. The P lift's 0.2 ns falling edge then
+  reached the plate before the drivers of the other lines could hold their bottoms and
+  pulled it to -8.2 mV, four times its share.
+- A lift return slowed by an always-on long device took that to -0.68 mV. A long pull-down
+  gate on the lift line itself had also delayed the rising edge, which must overlap the
+  charge of the opening switch, and left -3.9 mV at the sampling edge.
+
+What remains at 0 V input is a dip of about 0.5 mV at each opening of the P switch, before
+its gate falls, and the slow return of the P lift while the plate tracks vin.
+
+Driver halves dragging the shared top plate
+-------------------------------------------
+
+At k = 4 the tri-stated N halves leave vin together, one half toward vref and the other
+toward ground. The halves share the top plate, so whichever path is faster drags the other
+half and the plate past its final level. With the pull-down enable at vdd level the rails
+bench read top_n at -122 mV at 1.32 V and 1.0 V input. The enable now swings to vref, so both
+paths have about vref of gate drive at any supply. Pull-ups 3.8 times the pull-down width
+then overshot top_n to 1.077 V at 1.08 V and 0 V input, 3 mV under vdd; 3.3 times keeps the
+low end approached from above and 40 mV to spare at the high end. The plain P drivers met
+the same drag at the return of k = 0 (-158 mV at 1.32 V), and their pull-ups went from 2.5 to
+4.5 times the pull-down width.
