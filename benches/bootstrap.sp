@@ -18,11 +18,12 @@ Lvref vref_wire vref 1n
 Vvin vin_source 0 pwl(0 {vref} {t_up + 4.5*period} {vref} {t_up + 4.5*period + 1n} 0)
 Rvin vin_source vin 200
 
-* logic lines through kit buffers; two conversions, k = 0 at t_up and t_down
+* logic lines through kit buffers; two conversions, k = 0 at t_up and t_down; lift is
+* low while searching, so the lift units sit at vref
 Vtrack_n track_n_source 0 pulse(0 {vdd} {t_up} 1n 1n {3*period - 1n} {6*period})
 Vtrack_bottom track_bottom_source 0 pulse(0 {vdd} {t_up + 0.5*period} 1n 1n {3*period - 1n} {6*period})
 Vtrack_p track_p_source 0 pulse(0 {vdd} {t_up + period} 1n 1n {2*period - 1n} {6*period})
-Vlift lift_source 0 pulse(0 {vdd} {t_up + 3*period} 1n 1n {3*period - 1n} {6*period})
+Vlift lift_source 0 pulse({vdd} 0 {t_up + 3*period} 1n 1n {3*period - 1n} {6*period})
 Rtrack_n track_n_source track_n_in 50
 Rtrack_bottom track_bottom_source track_bottom_in 50
 Rtrack_p track_p_source track_p_in 50
@@ -32,11 +33,11 @@ Xbuf_track_bottom track_bottom track_bottom_in vdd 0 sg13g2_buf_1
 Xbuf_track_p track_p track_p_in vdd 0 sg13g2_buf_1
 Xbuf_lift lift lift_in vdd 0 sg13g2_buf_1
 
-* drive stays low, so every bottom-sampled line floats at its last level between the runs
+* drive stays low, so every bottom-sampled line floats at its last level between the two conversions
 Rdrive drive 0 50
 Xdrive_b drive_b drive vdd 0 sg13g2_inv_1
 
-* dac inputs at the initial state: odd lines and the lsb high (bottom at ground)
+* dac inputs at the initial state: odd lines and the lsb high (bottom at ground); comparator clock low
 Vhigh high_source 0 {vdd}
 Rhigh high_source high 50
 Rlow low 0 50
@@ -44,8 +45,9 @@ Rcomp_clk comp_clk 0 50
 
 Xvcm vref vcm 0 vcm_ref
 
-Xboot_p vin track_p gate_p vdd 0 bootstrap gate_length=100u boost_size=30u
-Xboot_n vcm track_n gate_n vdd 0 bootstrap gate_length=50u boost_size=20u
+* the sizes of adc_core
+Xboot_p vin track_p gate_p vdd 0 bootstrap gate_length=100u boost_size=20u
+Xboot_n vcm track_n gate_n vdd 0 bootstrap gate_length=2u boost_size=14u
 Xboot_bottom vin track_bottom gate_bottom vdd 0 bootstrap gate_length=120u boost_size=20u
 
 Xdac top_p top_n vin vcm gate_p gate_n gate_bottom
@@ -75,7 +77,8 @@ Xw_drive drive 0 cparasitic c=10f
 Xw_lift lift 0 cparasitic c=10f
 Xw_comp comp 0 cparasitic c=5f
 
-* last conversion was code 0: every bottom-sampled line and top_p at ground, top_n on vcm
+* up step: vin at 1.0 V with every bottom-sampled line and top_p at ground and top_n on vcm;
+* the down step follows, vin at 0 with every line and top_p left at 1.0 V
 .ic v(top_p)=0 v(top_n)={vref/2}
 .ic v(bn0)=0 v(bn1)=0 v(bn2)=0 v(bn3)=0 v(bn4)=0 v(bn5)=0 v(bn6)=0 v(bn7)=0 v(bn8)=0
 .ic v(bn9)=0 v(bn10)=0 v(bn11)=0 v(bn12)=0 v(bn13)=0 v(bn14)=0 v(bn15)=0 v(bn16)=0
@@ -114,6 +117,34 @@ foreach side p n bottom
   let rise = (high_time - low_time)*1e9
   echo "rise_{$side}_ns = $&rise"
 end
+
+* gate fall at the end of tracking, after the full-scale up step: from the sample line
+* at half vdd to the gate at half its level; the lifts step on the same edge, so a late
+* fall leaks part of the lift back to vin
+let end_p = 3*period
+let end_n = 3*period
+let end_bottom = 3.5*period
+foreach side p n bottom
+  let start = t_up + end_$side - 2n
+  let level_time = start - 1n
+  meas tran level find v(gate_$side) at=level_time
+  let half_gate = level/2
+  meas tran supply_level find v(vdd) at=level_time
+  let half_supply = supply_level/2
+  meas tran sample_time when v(track_$side)=half_supply fall=1 from=start
+  meas tran gate_time when v(gate_$side)=half_gate fall=1 from=start
+  let fall = (gate_time - sample_time)*1e9
+  echo "fall_{$side}_ns = $&fall"
+end
+
+* vcm drawn by bootstrap_n and the n top switch alone, before the n bottoms move; it
+* recovers over microseconds, so it stands as an offset of every sample
+let before = t_up - 1n
+let after = t_up + period/2 - 1n
+meas tran vcm_before find v(vcm) at=before
+meas tran vcm_after find v(vcm) at=after
+let vcm_draw_mv = (vcm_before - vcm_after)*1e3
+echo "vcm_draw_mv = $&vcm_draw_mv"
 
 * each bootstrap at rest just before it first closes: the boost node at ground and
 * the capacitor charged to vdd, so no weak state holds the boost node part way up
