@@ -18,20 +18,23 @@ Lvref vref_wire vref 1n
 Vvin vin_source 0 pwl(0 {vref} {t_up + 4.5*period} {vref} {t_up + 4.5*period + 1n} 0)
 Rvin vin_source vin 200
 
-* logic lines through kit buffers; two conversions, k = 0 at t_up and t_down; lift is
-* low while searching, so the lift units sit at vref
+* logic lines through kit buffers; two conversions, k = 0 at t_up and t_down; each lift
+* is high with its top switch and low while searching, when its unit sits at vref
 Vtrack_n track_n_source 0 pulse(0 {vdd} {t_up} 1n 1n {3*period - 1n} {6*period})
 Vtrack_bottom track_bottom_source 0 pulse(0 {vdd} {t_up + 0.5*period} 1n 1n {3*period - 1n} {6*period})
 Vtrack_p track_p_source 0 pulse(0 {vdd} {t_up + period} 1n 1n {2*period - 1n} {6*period})
-Vlift lift_source 0 pulse({vdd} 0 {t_up + 3*period} 1n 1n {3*period - 1n} {6*period})
+Vlift_n lift_n_source 0 pulse(0 {vdd} {t_up} 1n 1n {3*period - 1n} {6*period})
+Vlift_p lift_p_source 0 pulse(0 {vdd} {t_up + period} 1n 1n {2*period - 1n} {6*period})
 Rtrack_n track_n_source track_n_in 50
 Rtrack_bottom track_bottom_source track_bottom_in 50
 Rtrack_p track_p_source track_p_in 50
-Rlift lift_source lift_in 50
+Rlift_n lift_n_source lift_n_in 50
+Rlift_p lift_p_source lift_p_in 50
 Xbuf_track_n track_n track_n_in vdd 0 sg13g2_buf_1
 Xbuf_track_bottom track_bottom track_bottom_in vdd 0 sg13g2_buf_1
 Xbuf_track_p track_p track_p_in vdd 0 sg13g2_buf_1
-Xbuf_lift lift lift_in vdd 0 sg13g2_buf_1
+Xbuf_lift_n lift_n lift_n_in vdd 0 sg13g2_buf_1
+Xbuf_lift_p lift_p lift_p_in vdd 0 sg13g2_buf_1
 
 * drive stays low, so every bottom-sampled line floats at its last level between the two conversions
 Rdrive drive 0 50
@@ -59,7 +62,7 @@ Xdrivers bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 b
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 bn11 bn12 bn13 bn14 bn15 bn16 bnlift
 + low high low high low high low high low high low high low high low high high
 + low high low high low high low high low high low high low high low high high
-+ lift drive_b vref vdd 0 cdac_drivers
++ lift_p lift_n drive_b vref vdd 0 cdac_drivers
 
 * comparator in reset as the top plates' own load
 Xcomp top_p top_n comp_clk outp outn vref vdd 0 comparator
