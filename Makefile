@@ -8,7 +8,7 @@ COSIM := build/cosim/sar_logic_cosim.so
 SYNTH := build/synth/sar_logic.spice
 
 
-.PHONY: all cosim synth check-array sim continuous long-reset test clean
+.PHONY: all cosim synth check-array sim continuous long-reset transfer test clean
 
 all: cosim synth
 
@@ -47,6 +47,10 @@ continuous: cosim
 # release after a long reset with a late input change, about half an hour on one thread
 long-reset: cosim
 	$(PYTHON) benches/long_reset.py build/long_reset
+
+# 32 conversions between the static inputs at typical, with the INL; about 25 min on two processes
+transfer: cosim
+	$(PYTHON) benches/transfer.py build/transfer
 
 test: all check-array
 	$(PYTHON) -m pytest -q tests

@@ -22,7 +22,13 @@ Vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 34.7n 71.4n)
 Rclk clk_source clk_in 50
 Xclk_buf clk clk_in vdd 0 sg13g2_buf_1
 
-Xdut inp inn clk outp outn vref vdd 0 comparator
+* input switches closed, as through a conversion
+Vequalize equalize_source 0 0
+Requalize equalize_source equalize 50
+Vconnect connect_source 0 {vdd}
+Rconnect connect_source connect 50
+
+Xdut inp inn clk equalize connect outp outn vref vdd 0 comparator
 
 * output buffers as in the converter
 Xbuf_p comp outp vdd 0 sg13g2_buf_1

@@ -24,7 +24,7 @@ Xdrivers bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 b
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dn16
 + lift drive_b vref vdd vss cdac_drivers
 
-Xcomp top_p top_n comp_clk outp outn vref vdd vss comparator
+Xcomp top_p top_n comp_clk track_p drive outp outn vref vdd vss comparator
 
 * equal loads on both comparator outputs keep the latch balanced
 Xbuf_p comp outp vdd vss sg13g2_buf_1

@@ -1,5 +1,33 @@
-* comparator: resistor-loaded preamp, double-tail dynamic latch, nand set-reset latch
-.subckt comparator inp inn clk outp outn vref vdd vss
+* comparator: input switches, resistor-loaded preamp, double-tail dynamic latch, nand set-reset latch
+.subckt comparator inp inn clk equalize connect outp outn vref vdd vss
+
+* input switches
+* The preamp gates leave the plates at the end of the search and join them again when
+* the drivers take the initial state, so the charge that a plate holds never includes
+* the gate charge at VIN, which is strongly nonlinear (18 fF at 0 V, 113 fF at 1.0 V).
+* While the plates track, the two gates are shorted together and not to vcm: what they
+* bring back is then the same on both sides, whatever part of the plates' return at
+* k = 0 they follow before the switches open, and nothing is drawn from vcm.
+Xconnect_n1 connect_b connect vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ buffer, light load on drive
+Xconnect_p1 connect_b connect vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice n for mobility
+Xconnect_n2 switch_on connect_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives both switch gates
+Xconnect_p2 switch_on connect_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice n for mobility
+Xswitch_pn inp switch_on sense_p vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 kOhm at 0.5 V at slow, -20 C with 0.6 of the channel charge at l = 0.5 um
+Xswitch_pp inp connect_b sense_p vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts near 1.0 V, where the n device is off
+Xswitch_nn inn switch_on sense_n vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xswitch_pn
+Xswitch_np inn connect_b sense_n vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xswitch_pp
+Xequalize sense_p equalize sense_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short l for low leakage in the search; settles in a few ns
+
+* linear capacitance in place of the gate's
+* Five units of the array's size bring the fixed top-sampled capacitance of top_p to
+* 8 units, with 2.9 from the array's wiring and top switch, where the P gain matches
+* the N gain with the 7 bottom-sampled array units. They track the array over the
+* capacitor corners.
+Xcin_p0 inp vss cap_cmim w=2.8u l=2.8u
+Xcin_p1 inp vss cap_cmim w=2.8u l=2.8u
+Xcin_p2 inp vss cap_cmim w=2.8u l=2.8u
+Xcin_p3 inp vss cap_cmim w=2.8u l=2.8u
+Xcin_p4 inp vss cap_cmim w=2.8u l=2.8u
 
 * bias
 * the bias current is kept low enough that the tail stays 0.1 V above vss at slow, -20 C,
@@ -9,8 +37,8 @@ Xmbias nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 
 * preamp
 Xmtail tail nbias vss vss sg13_lv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ near 12 uA at typical, sets gm
-Xm1 pre_n inp tail vss sg13_lv_nmos w=4.5u l=2u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ w*l 9 um2 for offset, long-channel vth for headroom
-Xm2 pre_p inn tail vss sg13_lv_nmos w=4.5u l=2u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ as xm1
+Xm1 pre_n sense_p tail vss sg13_lv_nmos w=4.5u l=2u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ w*l 9 um2 for offset, long-channel vth for headroom
+Xm2 pre_p sense_n tail vss sg13_lv_nmos w=4.5u l=2u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ as xm1
 Xrload_n vdd pre_n vss rppd w=0.5u l=220u $ drop near 0.65 V for latch drive, gain near 9
 Xrload_p vdd pre_p vss rppd w=0.5u l=220u $ as xrload_n
 Xcpre pre_p pre_n cap_cmim w=3u l=3u $ bandwidth limit for noise
