@@ -48,7 +48,7 @@ continuous: cosim
 long-reset: cosim
 	$(PYTHON) benches/long_reset.py build/long_reset
 
-# 32 conversions between the static inputs at typical, with the INL; about 25 min on two processes
+# 32 conversions between the static inputs at typical, with the INL; about 21 min on two processes
 transfer: cosim
 	$(PYTHON) benches/transfer.py build/transfer
 

@@ -1,5 +1,5 @@
 """Transfer sweep at typical, 1.08 V: 32 code centres other than the static inputs, each its
-own conversion as in the static bench, outside sign-off (`make transfer FOLDER`)."""
+own conversion as in the static bench, outside sign-off (`make transfer`)."""
 
 import os
 import sys

@@ -12,7 +12,7 @@ Xconnect_n1 connect_b connect vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p 
 Xconnect_p1 connect_b connect vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice n for mobility
 Xconnect_n2 switch_on connect_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives both switch gates
 Xconnect_p2 switch_on connect_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice n for mobility
-Xswitch_pn inp switch_on sense_p vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 kOhm at 0.5 V at slow, -20 C with 0.6 of the channel charge at l = 0.5 um
+Xswitch_pn inp switch_on sense_p vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 kOhm at 0.5 V at slow, -20 C, as at l = 0.5 um, with less channel charge to inject
 Xswitch_pp inp connect_b sense_p vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts near 1.0 V, where the n device is off
 Xswitch_nn inn switch_on sense_n vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xswitch_pn
 Xswitch_np inn connect_b sense_n vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xswitch_pp
@@ -20,9 +20,9 @@ Xequalize sense_p equalize sense_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p a
 
 * linear capacitance in place of the gate's
 * Five units of the array's size bring the fixed top-sampled capacitance of top_p to
-* 8 units, with 2.9 from the array's wiring and top switch, where the P gain matches
-* the N gain with the 7 bottom-sampled array units. They track the array over the
-* capacitor corners.
+* 8.2 units (2.9 from the array's wiring and top switch, 0.4 from the input switches),
+* near the 8 at which the P gain matches the N gain with 7 bottom-sampled array units.
+* They track the array over the capacitor corners.
 Xcin_p0 inp vss cap_cmim w=2.8u l=2.8u
 Xcin_p1 inp vss cap_cmim w=2.8u l=2.8u
 Xcin_p2 inp vss cap_cmim w=2.8u l=2.8u
