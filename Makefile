@@ -12,7 +12,7 @@ LAYOUT := build/layout/cdac.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-.PHONY: all cosim synth layout rules check-array sim whole continuous long-reset steps overstress crossings test clean
+.PHONY: all cosim synth layout rules extract check-array sim whole continuous long-reset transfer steps overstress crossings test clean
 
 all: cosim synth
 
@@ -39,6 +39,10 @@ $(LAYOUT): layout/cdac.tcl
 	! grep -i -A2 'error' $(dir $@)magic.log
 	test -f $@
 
+# the extracted array for the runs outside sign-off
+extract: $(LAYOUT)
+	signoff extract signoff/cdac.toml cdac
+
 # LU.b and the wide-line spacing rules of the specification
 rules: $(LAYOUT)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT)
@@ -54,7 +58,7 @@ check-array:
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "circuits"); import gen_cdac; sys.stdout.write(gen_cdac.drivers())' | diff -q - circuits/cdac_drivers.spice
 
 # one conversion of the default input, logic co-simulated, typical, schematic
-sim: cosim
+sim: cosim extract
 	$(PYTHON) benches/convert.py build/sim 0.3335
 
 # the whole converter with gate-level logic, reset and one conversion, about 17 min
@@ -74,12 +78,16 @@ crossings: cosim
 	$(PYTHON) crossings/run.py
 
 # six conversions in a row of 0 V and of 749.512 mV at typical, schematic
-continuous: cosim
+continuous: cosim extract
 	$(PYTHON) benches/continuous.py build/continuous
 
 # release after a long reset with a late input change, about half an hour on one thread
-long-reset: cosim
+long-reset: cosim extract
 	$(PYTHON) benches/long_reset.py build/long_reset
+
+# 32 conversions between the static inputs at typical, with the INL; about 21 min on two processes
+transfer: cosim extract
+	$(PYTHON) benches/transfer.py build/transfer
 
 # a failed configuration stops here, since CI reads the verdict of the last one alone
 test: all check-array layout rules

@@ -65,7 +65,7 @@ Xdrivers bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 b
 + lift_p lift_n drive_b vref vdd 0 cdac_drivers
 
 * comparator in reset as the top plates' own load
-Xcomp top_p top_n comp_clk outp outn vref vdd 0 comparator
+Xcomp top_p top_n comp_clk track_p drive outp outn vref vdd 0 comparator
 Xbuf_p comp outp vdd 0 sg13g2_buf_1
 Xbuf_n comp_b outn vdd 0 sg13g2_buf_1
 

@@ -81,16 +81,22 @@ TYPICAL = f"""* typical corner
 """
 
 
+EXTRACTED = ROOT / "build/extracted/cdac.spice"
+
+
 def typical(folder, vdd=1.08):
     """Set up folder and the environment that signoff gives a command bench, at typical.
 
-    The cells are the schematics, so a run made this way says so where it is recorded.
+    The cdac is the extraction that `signoff extract signoff/cdac.toml cdac` writes, and the
+    other cells are the schematics, as in sign-off.
     """
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"{EXTRACTED} is missing: run signoff extract signoff/cdac.toml cdac")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(TYPICAL.format(vdd=vdd))
-    (folder / "cells.spice").write_text(
-        "".join(f".include {ROOT / 'circuits' / cell}.spice\n" for cell in CELLS))
+    cells = [EXTRACTED] + [ROOT / "circuits" / f"{cell}.spice" for cell in CELLS if cell != "cdac"]
+    (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in cells))
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_VREF="1.0")
