@@ -71,7 +71,7 @@ steps: cosim
 
 # full-scale steps at fast, -20 C, at 1.32 V and 1.08 V (design-review cases R4 and R13)
 overstress: cosim
-	STEPS_AFTER=2 signoff sim crossings/adc.toml steps --corner fast --at temp=-20.0 --at vdd=1.32,1.08
+	STEPS_AFTER=2 signoff sim crossings/adc.toml steps --corner fast --at temp=-20.0 --at vdd=1.32,1.08 --out build/signoff/overstress
 
 # each block's shortest bench at the crossings of the ranges
 crossings: cosim

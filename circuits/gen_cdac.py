@@ -98,23 +98,24 @@ def bottom_switch(side, line):
             mos(f"Xs{side}{line}", f"b{side}{line}", "gate_bottom", "vin", "vss", "nmos", w)]
 
 
-# fixed top-plate capacitance, in units, on each side: 4.0 from the extracted cdac
-# (benches/cdac_fixed.sp at typical) and 4.7 from the comparator's input pair
-P_ESTIMATE = 8.7
+# fixed top-sampled capacitance, in units, on the P plate: 4.0 from the extracted cdac
+# (benches/cdac_fixed.sp at typical) and 5.4 from the comparator's P input
+P_ESTIMATE = 9.4
 
 
 def transfer():
     """Comment lines with the linear transfer error of the plan at 0, 0.5 and 1.0 of full scale.
 
-    e = (p - 1 - n_s) x + (n_v + 1 - p/2) LSB, with n_s the bottom-sampled P units and n_v
-    those of them that start the search at vref (the a halves of the sampled lines).
+    e = (p - 1 - n_s) x + (n_v + 1 - p/2 - B/2) LSB, with n_s the bottom-sampled units of the
+    array, n_v those of them that start the search at vref (the a halves of the sampled lines)
+    and B the bottom-sampled balance units outside the 512, which add to the plate alone.
     """
-    sampled = sum(units(line) for line in P_SAMPLED) + BALANCE_P
+    sampled = sum(units(line) for line in P_SAMPLED)
     at_vref = sum(units(line) for line in P_SAMPLED if line < 16 and line % 2 == 0)
     slope = P_ESTIMATE - 1 - sampled
-    offset = at_vref + 1 - P_ESTIMATE / 2
+    offset = at_vref + 1 - P_ESTIMATE / 2 - BALANCE_P / 2
     errors = ", ".join(f"{slope * x + offset:+.2f}" for x in (0.0, 0.5, 1.0))
-    return [f"* transfer: p = {P_ESTIMATE:g} units, n_s = {sampled}, n_v = {at_vref};",
+    return [f"* transfer: p = {P_ESTIMATE:g} units, n_s = {sampled}, n_v = {at_vref}, B = {BALANCE_P};",
             f"* linear transfer error at 0, 0.5 and 1.0 of full scale: {errors} LSB"]
 
 

@@ -58,25 +58,33 @@ Cycles are counted from the rising clock edge, k = 0 to 13, with T = 71.4 ns.
    * - Edge
      - Action
    * - rising, k = 0
-     - The last decision is taken, data loads and valid is high for one cycle. The DAC returns
-       to its sampling state with every bottom-sampled unit driven to vref.
+     - The last decision is taken, data loads and valid is high for one cycle. The drivers of
+       every bottom-sampled line (the N array and P lines 12 to 16) tri-state at their last
+       levels, the other P lines return to their initial levels, the N lift returns to ground
+       and the N top switch closes to vcm.
    * - falling, k = 0
-     - The bottom-sampled drivers tri-state, then the bottom switches close to vin.
+     - The bottom switches close to vin, their gate rising over 25 to 40 ns.
    * - rising, k = 1
-     - The top switches close, top_p to vin and top_n to vcm.
+     - The P top switch closes to vin, its gate rising over 12 to 20 ns, and the P lift returns
+       to ground. The tri-stated lines take the initial state while they are off.
    * - rising, k = 3
      - Both top switches open (the sampling instant) and both lift units step to vref.
    * - falling, k = 3
      - The bottom switches open.
    * - rising, k = 4
-     - The tri-stated drivers take the initial state of the search.
+     - The tri-stated drivers take the initial state of the search, and the comparator's
+       input switches join the preamp gates to the plates.
    * - falling, k = 4 to 13
      - Ten comparisons, MSB first; each decision moves the DAC on the next rising edge.
 
-The top_n switch closes only once the N bottoms follow vin, so that with a constant input the
-N top plate returns to its sampled charge and draws nothing from vcm. The result of a
-conversion is on data from the rising edge of its k = 0, eleven clock cycles after its sampling
-instant.
+No line is precharged between conversions. top_n is on vcm while the N bottoms return to vin,
+and with a constant input the N bottoms end each search near VIN, so vcm sees little more than
+the switch and bootstrap charge of each cycle. The P plate keeps its lift until its own switch
+closes, so at 0 V input it holds about 2 mV above ground while its bottom-sampled lines return
+to vin. The comparator's preamp gates leave the plates at k = 0 and are shorted together while
+the plates track, so the charge that a plate holds never includes gate charge taken at VIN.
+The result of a conversion is on data from the rising edge of its k = 0, eleven clock cycles
+after its sampling instant.
 
 .. figure:: plots/conversion.png
 
@@ -90,13 +98,17 @@ Reset and the first results
 While rst_n is low the converter tracks the input, data and valid are 0 and no DAC line moves.
 After the release of rst_n, two priming cycles open every switch, so that each bootstrap
 recharges its boost capacitor before the first sampling instant, and the first conversion
-starts. The first seven results load data with valid low. During a long reset the boost
+starts. No driver is enabled in priming; the lifts step with the opening of the top switches,
+as at a sampling instant. The first seven results load data with valid low. During a long reset the boost
 capacitors leak and the switches can no longer follow the input, so an input change late in
 the reset reaches the arrays only after the release, and the N array then kicks vcm as after an
 input step. By the estimate of tau below, seven conversions bring vcm back within 1 LSB
 after a full-scale change; the run below shows the recovery after a long reset.
 
-.. list-table:: Release after a long reset (``make long-reset``, typical, 1.08 V, schematic)
+The run below was made on the converter before the changes of the k = 0 window, the bootstrap
+rates and the comparator's input switches, on the schematic array; it has not been repeated.
+
+.. list-table:: Release after a long reset (``make long-reset``, typical, 1.08 V, schematic, first design)
    :header-rows: 1
 
    * - Conversion
@@ -191,22 +203,23 @@ continuous conversion. The run took about 15 min on one thread.
 Transfer
 --------
 
-With p units of fixed top-plate capacitance on each side and n_s bottom-sampled P units, of
-which n_v start the search at vref, the linear transfer error is
-e = (p - 1 - n_s) x + (n_v + 1 - p/2) LSB, with x = VIN/VREF. The cdac netlist alone carries
-3.9 units of fixed capacitance on each top plate and the comparator's input pair adds about
-4.7, so p is near 8.6. The P lines 12 to 16 (7 units) and two balance units in the dummy ring
-are bottom-sampled, so n_s = 9, and lines 12 and 14 start at vref, so n_v = 3. The generator
-of the cdac netlist prints the linear transfer error that these give at 0, 0.5 and 1.0 of full
-scale in the netlist's header: -0.30, -1.00 and -1.70 LSB.
+With p units of fixed top-sampled capacitance on the P plate, n_s bottom-sampled units of the
+array of which n_v start the search at vref, and B balance units outside the 512 that are
+bottom-sampled and grounded in the hold, the linear transfer error is
+e = (p - 1 - n_s) x + (n_v + 1 - p/2 - B/2) LSB, with x = VIN/VREF. Lines 12 to 16 give
+n_s = 7, lines 12 and 14 start at vref (n_v = 3), and B = 2. The drawn array adds 4.0 units to
+each plate at typical (3.7 at slow, 4.4 at fast, row top_p_fixed of signoff/cdac.toml) and the
+comparator's P input 5.4 units, five MIM units of the array's size and its input switches.
 
-The static run shows an error that the linear transfer does not predict: 0 at 0 V and at
-499.5 mV, -1 LSB near a quarter of full scale, +1 LSB at three quarters and +2 LSB at 996.6 mV,
-at typical (``signoff sim signoff/adc.toml static --corner typical``, schematic). The bottom-sampled
-balance units took the largest error from 3 LSB to 2 LSB. A run with half the area of the
-comparator's input pair took every error within 1 LSB, so the bow comes from the voltage
-dependence of the pair's gate capacitance on the top plates; that pair was kept for the tail
-headroom at slow (design notes, Code error bow from the comparator input).
+The comparator's preamp gates are off the plates while they track, so the gate capacitance,
+18 fF at 0 V and 113 fF at 1.0 V input, no longer bends the transfer. On the schematic array
+the eight static inputs convert with no code error at typical, slow and fast, and ``make
+transfer`` converts 32 more code centres (16, 48, ... 1008) at typical, every one to its ideal
+code. From the residue on the plates at the last decision, that sweep has an offset of
+-0.41 LSB, a gain error of +0.23 LSB and an INL of 0.019 LSB (schematic array, 32 conversions
+on two processes in 20.5 min). On the extracted array the static run at typical has a code
+error of 1 LSB (+1 at 749.512 and 996.582 mV), which the larger p of the drawn array explains;
+the balance units have not been refitted to it.
 
 Performance
 -----------

@@ -169,3 +169,41 @@ then overshot top_n to 1.077 V at 1.08 V and 0 V input, 3 mV under vdd; 3.3 time
 low end approached from above and 40 mV to spare at the high end. The plain P drivers met
 the same drag at the return of k = 0 (-158 mV at 1.32 V), and their pull-ups went from 2.5 to
 4.5 times the pull-down width.
+
+Bootstrap rise rate
+-------------------
+
+A slow gate on the first bootstrap leaked its boost back to vdd, because the recharge device
+took its gate from the slow switch gate, and any MOS that limits the rise rate carries the
+whole boosted voltage, up to 2.3 V, at the start of the ramp. A fast inner boost node now
+drives the recharge and control devices, and the switch gate charges from it through a kit
+rhigh resistor whose length sets each instance's rate. A cascode source shared between the
+gate and the boost node stepped the gate up at once, so each has its own. The cascodes saw
+1.66 V while tracking at slow, -20 C, 1.32 V, and are now held at vdd by weak keepers. A weak
+boost pull-down left the boost node stuck at 0.46 V in hold at fast and 85 C, which the
+bench's rest figures now show. With the extracted switches, bootstrap_bottom at 120 um rose in
+80 ns at slow, the N bottoms still loaded vin while top_p tracked, and top_p missed vin by
+0.42 LSB after a full-scale step; 50 um brings it to 0.13 LSB.
+
+Comparator input switches
+-------------------------
+
+The input switches first opened at the falling edge of k = 0 with the gates precharged to
+vcm. The gates had followed top_p back toward VIN by then, and the precharge drew that charge
+from vcm in every conversion, which moved vcm at sampling from 497.3 to 500.8 mV over the input
+range. They now open when drive falls at k = 0, and a switch between the two gates takes the
+place of the precharge, so nothing is drawn from vcm. A control on track_p or track_bottom was
+rejected before any run, since it would have tied vcm to vin through the switches in priming.
+
+Drawn cdac
+----------
+
+The kit's Magic nmos generator at widths of 0.15, 0.25 and 0.5 um gave Metal1, Via1 and Metal2
+spacing errors between gate and source or drain contacts, and Metal1 and Metal2 area errors;
+a larger gate-to-contact distance and larger pads fixed them. The first extracted DNL was
+0.47 LSB: links across the rows coupled the plate margins to the top plate, and units beside
+the ring had fewer links, so the two MSB halves differed by 0.22 units. Column stripes joined
+by one TopMetal2 row, split MSB edge columns and the balance units in the ring columns took it
+to 0.26 LSB. The TopMetal2 rows of both arrays side by side at the axis coupled top_p to top_n
+by 13.6 fF; one row off the axis gives 5.2 fF. Magic exits 0 after a script error, so the
+build reads its log.

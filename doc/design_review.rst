@@ -20,35 +20,39 @@ table says so, and the item is on the pending list.
      - Gain balance counted the lift unit with the wrong sign, so the planned six balance units
        left a gain error and put the mid-scale inputs on code edges.
      - Misses the static code error
-     - Bottom-sample n_s = p - 1 P units and choose n_v for an offset within 0.25 LSB. The first
-       cut estimated p at 8 (n_s = 7, n_v = 3). The static run then showed a bow that the linear
-       transfer does not predict, and two bottom-sampled balance units took n_s to 9 against
-       the estimated p of 8.6 (design notes, Code error bow from the comparator input).
-     - static at every corner: 2 LSB at typical and fast, 1 LSB at slow in ``signoff run
-       signoff/adc.toml`` on the schematic. The cdac netlist's header prints the linear
-       transfer error at 0, 0.5 and 1.0 of full scale from the estimated p (-0.30, -1.00,
-       -1.70 LSB), not yet from an extracted one.
+     - Bottom-sample n_s = p - 1 P units and choose n_v for an offset within 0.25 LSB. Lines 12
+       to 16 (7 units) and two balance units in the dummy ring are bottom-sampled, lines 12 and
+       14 start at vref (n_v = 3). Since the comparator's input switches (R11) the P plate holds
+       the array's own 4.0 units (extracted, typical) and 5.4 units of the comparator input.
+     - static on the extracted array: 1 LSB at typical (``signoff sim signoff/adc.toml static
+       --corner typical``). The balance units were not refitted to the extracted p, and the pending
+       list keeps that.
    * - R2
      - The N top plate takes C_N (VIN_prev - VIN) from vcm while tracking, so a step between
        static inputs leaves vcm tens of millivolts off at the next sampling instant.
      - Breaks the static code error
      - Each static input is its own transient from its operating point. vcm_ref stays a divider
        with 20 pF of decoupling, and its step recovery goes into the datasheet and the model.
-     - static (one transient an input). The step-recovery run and the model's step test are
-       not yet run.
+     - static (one transient an input). ``make steps`` runs full-scale steps both ways at
+       typical and prints the conversions after each step (datasheet, Input steps). The model's
+       step test is not built.
    * - R3
      - At 0 V input the P top switch pulls top_p about 0.1 mV below ground, and a late lift left
        it there.
      - Misses top_plate_low
-     - Both lift units step on the flip-flop output that opens the top switches.
-     - static (top_low_mv at every corner)
+     - Both lift units step on the clock edge that opens the top switches, from flip-flops that
+       share the top switches' input.
+     - static and rails (top_low_mv at every corner). Over the whole cycle the row is still
+       missed at 0 V input (R10).
    * - R4
      - At the start of tracking a bottom switch whose unit sits at ground sees a gate of VIN + VDD
        against its source, up to 2.32 V at 1.32 V.
      - Device overstress
-     - The bottom-sampled units are driven to vref before their switches close, break before
-       make, and the bootstrap gates rise at a limited rate.
-     - Crossing run at fast, -20 C, 1.32 V with full-scale input steps. Not yet run.
+     - The bootstrap gates rise at a rate set for each instance by a kit poly resistor
+       (bootstrap_p 100 um, bootstrap_bottom 50 um), so each line follows its gate.
+     - bootstrap bench at every corner (row bootstrap_stress at 1.32 V) and ``make overstress``,
+       the whole converter at fast, -20 C, 1.32 V and 1.08 V with full-scale steps both ways
+       (datasheet, Device voltages).
    * - R5
      - Four static inputs sat within 14 uV of a transition of the planned transfer.
      - Margin on static and model agreement
@@ -58,7 +62,10 @@ table says so, and the item is on the pending list.
      - With its gate at VDD the N top switch cannot pass vcm at slow, -20 C.
      - Breaks the function at slow
      - A third bootstrap, bootstrap_n, referenced to vcm.
-     - static at slow; the top_n settling crossing run is not yet run.
+     - static at slow, and the bootstrap bench at every corner, which prints the settling of
+       top_n through bootstrap_n (settle_n_ns) and holds top_n between the rails (rows
+       bootstrap_top_n_low and bootstrap_top_n_high); its run at slow, -20 C is in the
+       datasheet.
    * - R7
      - A short preamp input pair leaves no tail headroom at slow, -20 C, 1.08 V.
      - Breaks the comparator at slow
@@ -83,17 +90,16 @@ table says so, and the item is on the pending list.
        steady state vcm sat about 11 mV low at every sampling instant, 5 to 6 LSB of code error
        at 0 V input. Benches that start from tracking could not see it.
      - Breaks the static code error in use
-     - top_n closes at the rising edge of k = 1, after the N bottoms follow VIN. With a constant
-       input the N top plate then returns to its sampled charge, and vcm sees only the switch
-       and bootstrap charge of each cycle.
-     - Row continuous_code_error of the project's configuration: the continuous bench runs
-       three conversions of 0 V in a row at typical, vcm carried from one to the next, and
-       holds their code error to the static limit of 2 LSB. ``make continuous`` runs six for
-       the datasheet. One run (``signoff sim signoff/adc.toml continuous --corner typical``,
-       schematic) on a copy of the logic whose top_n switch closes at k = 0 again read codes
-       2, 3 and 4 while vcm fell from 494.5 to 491.2 mV, so the row
-       misses (4 LSB) on that copy. The same change is the configuration's planted fault
-       top_n_closes_at_k0, which must fail this row in every full run.
+     - First fixed by closing top_n at k = 1. Since R10 and R13 the precharge is gone: the
+       bottom-sampled drivers tri-state at their last levels at the rising edge of k = 0, where
+       top_n also closes onto vcm. With a constant input the N bottoms then end each search
+       near VIN, and vcm sees little more than the switch and bootstrap charge of each cycle.
+     - Row continuous_code_error of the project's configuration: three conversions in a row of
+       0 V and of 749.512 mV (where lines start at 0 V in every conversion), vcm carried from
+       one to the next, held to the static limit of 2 LSB; 1 LSB at typical (``signoff sim
+       signoff/adc.toml continuous --corner typical``, extracted array). The old precharge is
+       the planted fault drivers_enabled_through_k0 (R15); on a copy with it the same run read
+       8 LSB.
    * - S2
      - After a long reset the boost capacitors have leaked, and the first conversion sampled
        through nearly-off switches, about 50 LSB high, with valid asserted. The next results
@@ -110,3 +116,78 @@ table says so, and the item is on the pending list.
        valid one, the eighth, is 2 LSB above the ideal code (datasheet, Reset and the first
        results). That run takes about 27 min on one thread, past the 15-minute aim for one
        sign-off run, so it is not yet a row of the configuration; the pending list says so.
+   * - R10
+     - At 0 V input top_n sat at 1.498 V from k = 0 through the priming cycles, while the N array
+       was precharged to vref with top_n floating, and top_p dipped to -13.2 mV. The top-plate
+       rows measured only hold and conversion.
+     - Misses the top-plate rows as now stated
+     - No precharge: at the rising edge of k = 0 the bottom-sampled drivers tri-state at their
+       last levels, the other P lines and the N lift return, and top_n closes onto vcm. The P
+       switch and P lift return at k = 1 (design notes, Top plates over the whole cycle at 0 V
+       input). The priming cycles move no line. Both figures now run from the release of
+       rst_n to the load edge.
+     - static (1.08 V) and rails (1.32 V, a row of the project's own) at every corner. top_n
+       stays inside the rails. top_p at 0 V input is still below ground by about 1 mV at the
+       opening of its switch, so top_plate_low and rails_top_low stand on the pending list with
+       their best figures.
+   * - R11
+     - The static error sat at its 2 LSB limit, fitted with two balance units while the bow of
+       the comparator input pair's gate capacitance (18 fF at 0 V to 113 fF at 1.0 V) stayed on
+       top plates that swing rail to rail.
+     - No margin on the static row and model agreement
+     - Input switches in the comparator keep the preamp gates off the plates from k = 0 to k = 4
+       and short them together while the plates track, so the charge that a plate holds never
+       includes gate charge taken at VIN; five MIM units on the P input stand in for the gate's
+       linear part.
+     - static: 0 LSB at every corner on the schematic array, 1 LSB at typical on the extracted
+       one; ``make transfer``: 32 more inputs at typical, every code right, INL 0.019 LSB by the
+       plate residue (datasheet, Transfer).
+   * - R12
+     - Without the precharge, bootstrap_bottom's gate rose in about 1.2 ns at fast, -20 C,
+       1.32 V, so a line left at 0 V saw 1.75 to 2 V from gate to source.
+     - Device overstress
+     - Each bootstrap instance has its own rise rate, set by a kit poly resistor between the
+       boost node and the switch gate (design notes, Bootstrap rise rate).
+     - bootstrap bench at every corner and crossing: rows bootstrap_stress (at most 1.65 V at
+       1.32 V) and bootstrap_bottom_rise (at least 8 ns at 1.32 V).
+   * - R13
+     - top_n floated from the falling edge of k = 0 to k = 1 while the N bottoms moved to vin,
+       and went to -0.472 V after a 1 to 0 V step.
+     - Breaks the top-plate rows after a step; device overstress
+     - top_n closes at the rising edge of k = 0, before the bottom switches.
+     - ``make overstress`` (fast, -20 C, 1.32 V and 1.08 V, steps both ways) and the bootstrap
+       bench rows bootstrap_top_n_low and bootstrap_top_n_high.
+   * - R14
+     - After a 0 to 1 V step the P top switch saw 1.725 V gate to source at fast, -20 C, 1.32 V.
+     - Device overstress
+     - bootstrap_p rises over about 12 ns at fast, -20 C, 1.32 V; tracking at slow, -20 C, 1.08 V
+       is checked with that rise.
+     - bootstrap bench: bootstrap_stress and bootstrap_track (top_p within 0.25 LSB of vin at
+       the sampling instant after a full-scale step).
+   * - R15
+     - With top_n closing at k = 0 by design, the planted fault top_n_closes_at_k0 could not
+       fail its row, and at 0 V input no N bottom moves.
+     - Breaks the fault check of CI
+     - The planted fault is now the old precharge, drivers_enabled_through_k0, and the
+       continuous row also runs at 749.512 mV.
+     - CI shows continuous_code_error failing on the fault (8 LSB at typical in one run by hand).
+   * - R16
+     - The rule of no terminal pair above 1.65 V included gate to bulk, which every
+       bootstrapped switch exceeds for the whole track.
+     - Blocks the R4 run
+     - Gate to source, gate to drain and drain to source are judged; gate to bulk and junction
+       bias are printed on their own.
+     - bootstrap bench and ``make overstress``
+   * - R17
+     - CI took 27.5 min on 8 cores and would grow with the drawn array and new benches.
+     - Misses the CI aim
+     - Faults aim at short benches; long sweeps are make targets with recorded results.
+     - README keeps each bench's CPU time and the CI wall time.
+   * - R18
+     - vcm moves by about 0.24 of an input step, so after a full-scale step the next code is
+       112 LSB off, and near Nyquist top_n can leave the rails.
+     - Memory of an input step; top plates off the rails for fast inputs
+     - The datasheet states the step response; the model carries the memory and reports its
+       top-plate extremes.
+     - ``make steps`` on transistors (datasheet, Input steps). The model is not built yet, so
+       the pending list holds the model's part.
