@@ -6,7 +6,7 @@ capdualsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG
  vin ──┬──[bootstrap_p]────── top_p ──┐                 ┌── data[9:0], valid
        │                    (P array)  ├─[comparator]──[sar_logic]── clk, rst_n
        └──[bootstrap_bottom]─ N bottoms│                 │
- vref ──[vcm_ref]── vcm ─[bootstrap_n]─ top_n ─┘   dp, dn, lift, drive, track_*
+ vref ──[vcm_ref]── vcm ─[bootstrap_n]─ top_n ─┘   dp, dn, lift_p/n, drive, track_*
 ```
 
 ## Results
@@ -49,13 +49,17 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic and converts a default input (0.3335 V) on the whole converter at the typical corner, printing the code |
+| `make sim` | builds the co-simulated logic and the extracted array, and converts a default input (0.3335 V) on the whole converter at typical, printing the code; about 1.5 min |
+| `make whole` | the whole bench at typical: the converter with the logic as synthesised kit gates on transistors, about 17 min |
 | `make test` | builds the cdac layout, checks it with layout/rules.py, runs the Python tests, then `signoff run` on signoff/cdac.toml and signoff/adc.toml |
-| `make layout`, `make rules` | the cdac GDS from layout/cdac.tcl in Magic (build/layout/cdac.gds), and the LU.b and wide-line spacing check on it |
+| `make layout`, `make rules`, `make extract` | the cdac GDS from layout/cdac.tcl in Magic (build/layout/cdac.gds), the LU.b and wide-line spacing check on it, and its extraction for the runs outside sign-off |
+| `make continuous`, `make long-reset`, `make transfer` | six conversions in a row of 0 V and of 749.512 mV; the release after a long reset with a late input change (about 27 min on one thread); 32 code centres between the static inputs with the INL (about 21 min on two processes) |
+| `make steps`, `make overstress` | full-scale input steps both ways on the whole converter: eight conversions after each step at typical (design-review case R2), and the device voltages and top-plate extremes at fast, -20 C, 1.32 V and 1.08 V (R4) |
+| `make crossings` | each block's shortest bench at slow and -20 C, fast at 85 C and 1.08 V, fast at -20 C and 1.32 V, and passives against transistors, through crossings/adc.toml, which CI does not run |
 | `make cosim`, `make synth` | the co-simulated logic for the every-corner benches, and the gate-level logic for the whole bench |
 | `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending |
 
-The kit is taken from `$PDK_ROOT` (default /opt/pdk). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, and Yosys for the gate-level logic. pytest is installed by .ci/run into build/venv. Two longer runs are make targets whose results are recorded in the datasheet: `make continuous` (six conversions of 0 V in a row; the continuous bench runs three) and `make long-reset` (the release after a long reset with a late input change, about 27 min on one thread, which is past the 15-minute aim for a sign-off run).
+The kit is taken from `$PDK_ROOT` (default /opt/pdk). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, and Yosys for the gate-level logic. Magic draws the array and KLayout's Python module (pip's klayout) runs layout/rules.py. pytest and klayout are installed by .ci/run into build/venv. The longer runs are make targets whose results are recorded in the datasheet with the run that made them.
 
 ## Benches
 
@@ -65,11 +69,13 @@ Each bench runs one ngspice process on one thread per run. The times of static, 
 |---|---|---|---|---|
 | static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion | code_error_lsb, top_low_mv, top_high_mv | 66 to 116 s a transient, about 12 min a corner |
 | whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 17 min a run |
-| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions of 0 V in a row after one reset, vcm carried from one to the next (design-review case S1) | code_error_lsb, vcm_step_mv | about 4 min at typical |
+| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V and of 749.512 mV after one reset, vcm carried from one to the next (design-review cases S1 and R15) | code_error_lsb, vcm_step_mv | about 4 min a corner on two processes |
+| rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the load edge; its rows run at 1.32 V | top_low_mv, top_high_mv | about 2.5 min a corner on two processes |
+| bootstrap | deck | the three bootstraps with the drawn switches, the cdac lines, vcm_ref and the comparator as loads; full-scale steps either way | rise, fall, boost, settling, tracking error, stress_v, gate-bulk and junction bias apart | about 30 s a run |
 | comparator_offset | deck | comparator with buffered clock and output loads, trip point by twelve halvings of the differential input | offset_mv, tail_vds_mv | 3.9 min for 30 samples at slow |
 | comparator_delay | deck | 1 mV after a -50 mV decision, estimated wire loads | decision_ns, tail_vds_mv | 4 s |
 | comparator_noise | deck | .noise of the preamp, and the latch's integrating nodes referred through the preamp gain; an estimate | noise_uv | 1 s a corner |
-| cdac_dnl | command, `python3 -m measure.cdac_dnl` | AC share of each cdac line on its floating top plate under the kit's cap_cmim mismatch, less a run with every bottom at ground, then the DNL of the transfer of both arrays, on the extracted array | dnl_lsb | 2.6 s a sample |
+| cdac_dnl | command, `benches/cdac_dnl.py` | AC share of each cdac line on its floating top plate under the kit's cap_cmim mismatch, less a run with every bottom at ground, then the DNL of the transfer of both arrays, on the extracted array | dnl_lsb | 2.6 s a sample |
 | cdac_fixed | deck, signoff/cdac.toml | AC share of all bottoms of one side on its floating top plate, extracted cdac alone | top_p_fixed_units, top_n_fixed_units | about 1 s a corner |
 
 ## Layout of the repository
@@ -81,5 +87,6 @@ Each bench runs one ngspice process on one thread per run. The times of static, 
 | benches/ | ngspice decks and the command benches |
 | measure/ | Python measurement code, tested in tests/ |
 | layout/ | the Magic Tcl script of the cdac and the script that measures LU.b and the wide-line spacing rules |
+| crossings/ | the configuration of the crossing runs and their script |
 | signoff/ | the configurations, the copied limits and the pending list |
 | doc/ | datasheet, design review table, design notes |
