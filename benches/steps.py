@@ -69,8 +69,9 @@ def main():
     renamed = [(name, *[net if net in ("0", "vss") else column_name(net) for net in terminals])
                for name, *terminals in parts]
 
-    # the step comes a cycle after the first sampling instant, so conversion 1 is of the old input
-    first_sample = 60 + 4.5 * PERIOD_NS
+    # release at 60 ns, first clock edge half a period later, two priming cycles; the step
+    # comes a cycle after the first sampling instant, so conversion 1 is of the old input
+    first_sample = 60 + 6.5 * PERIOD_NS
     step_ns = first_sample + PERIOD_NS
     stop = 60 + (19 + 14 * after) * PERIOD_NS
     decks = []

@@ -2,6 +2,7 @@
 
 The runs go through `signoff sim` on crossings/adc.toml, two at a time, and each one's
 output is kept in build/crossings/. The rows that each run judged are printed at the end.
+Names of benches as arguments run those alone.
 """
 
 import subprocess
@@ -24,8 +25,11 @@ CROSSINGS = (
 
 def one(job):
     bench, (label, corner, extra) = job
-    log = ROOT / "build/crossings" / f"{bench}.{corner}{'.cold' if extra else ''}.log"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, *extra],
+    # runs of one bench at two crossings at once need folders of their own
+    name = f"{bench}.{corner}{'.cold' if extra else ''}"
+    log = ROOT / "build/crossings" / f"{name}.log"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, *extra,
+                           "--out", str(ROOT / "build/crossings" / name)],
                           cwd=ROOT, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     rows = [line for line in done.stdout.splitlines() if line.startswith(("row ", f"{bench} "))]
@@ -34,7 +38,11 @@ def one(job):
 
 def main():
     (ROOT / "build/crossings").mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, crossing) for crossing in CROSSINGS for bench in BENCHES]
+    chosen = sys.argv[1:] or BENCHES
+    unknown = set(chosen) - set(BENCHES)
+    if unknown:
+        sys.exit(f"no crossing bench {sorted(unknown)}; they are {', '.join(BENCHES)}")
+    jobs = [(bench, crossing) for crossing in CROSSINGS for bench in chosen]
     failed = 0
     with ThreadPoolExecutor(max_workers=2) as pool:
         for bench, label, code, rows in pool.map(one, jobs):
