@@ -10,7 +10,7 @@ input on its top plate, and the N array samples it on its bottom plates while it
 held at vcm, so the comparator sees 2 VIN - VREF after sampling and the MSB is decided before any
 capacitor moves.
 
-Every figure below comes from the schematic with estimated wire loads. No block is drawn yet.
+The cdac arrays and their switches are drawn, and every converter figure below comes from the extracted array with the other blocks as schematics with estimated wire loads, unless its table says otherwise. Each figure names the run that made it.
 
 Ports
 -----
@@ -220,6 +220,127 @@ code. From the residue on the plates at the last decision, that sweep has an off
 on two processes in 20.5 min). On the extracted array the static run at typical has a code
 error of 1 LSB (+1 at 749.512 and 996.582 mV), which the larger p of the drawn array explains;
 the balance units have not been refitted to it.
+
+Sampling switches and device voltages
+-------------------------------------
+
+Each sampling switch is an NMOS whose gate a bootstrap lifts to VIN + VDD (vcm + VDD for the
+N top switch) while it tracks. The gate charges from the boost capacitor's top through a kit
+rhigh resistor, whose length sets the rise for the line that the switch closes.
+
+.. list-table:: Bootstraps
+   :header-rows: 1
+
+   * - Instance
+     - Resistor, boost capacitor
+     - Line closed
+     - Gate rise, 10 to 90 %, at 1.32 V
+   * - bootstrap_p
+     - 100 um, 20 x 20 um
+     - top_p, 6.4 pF on a 1 um switch
+     - 11 to 20 ns
+   * - bootstrap_n
+     - 2 um, 14 x 14 um
+     - top_n, already near vcm when it closes
+     - 3 to 5 ns
+   * - bootstrap_bottom
+     - 50 um, 20 x 20 um
+     - all bottom switches, lines up to 1.6 pF
+     - 25 to 40 ns
+
+The bootstrap bench drives the three instances with the drawn switches, the cdac lines, vcm_ref
+and the comparator as loads, through a full-scale step each way. No gate-source, gate-drain or
+drain-source voltage of a switch or a bootstrap device passes 1.60 V at 1.32 V at any corner or
+crossing (row bootstrap_stress; the largest is 1.598 V at slow, 1.32 V). Gate to bulk reaches
+2.2 V and junction reverse bias 2.2 V at 1.32 V, since a bootstrapped gate holds VIN + VDD over
+a vss bulk for the whole track; they are printed apart and not judged against 1.65 V. top_p is
+within 0.14 LSB of the input pin at the sampling instant after a full-scale step at slow,
+-20 C, 1.08 V (row bootstrap_track), and top_n settles onto vcm through bootstrap_n with more
+than 116 mV to either rail at every corner (design-review case R6). All figures come from
+``signoff sim signoff/adc.toml bootstrap`` and from ``make crossings`` on the extracted array.
+
+Input steps
+-----------
+
+STEPS
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges with
+``make crossings`` (configuration crossings/adc.toml, outside CI), on the extracted array and
+the schematics of the other blocks.
+
+.. list-table:: Crossing runs (``make crossings``, 2026-12-25)
+   :header-rows: 1
+
+   * - Crossing
+     - Decision at 1 mV
+     - Noise at 85 C
+     - DNL, 30 samples
+     - Bootstrap stress at 1.32 V
+     - top_p tracking
+     - Top plates at 1.32 V (rails)
+   * - slow, -20 C, 1.08 V
+     - 4.17 ns
+     - 204.7 uV
+     - 0.258 LSB
+     - 1.598 V
+     - 0.135 LSB
+     - -16.9 mV (top_n at k = 4, 1.0 V input)
+   * - fast, 85 C, 1.08 V
+     - 1.93 ns
+     - 222.2 uV
+     - 0.267 LSB
+     - 1.441 V
+     - 0.017 LSB
+     - -1.85 mV
+   * - fast, -20 C, 1.32 V
+     - 2.15 ns
+     - 142.7 uV
+     - 0.267 LSB
+     - 1.500 V
+     - 0.001 LSB
+     - -2.09 mV
+   * - ff, res and cap wcs, 27 C
+     - 1.97 ns
+     - 229.9 uV
+     - 0.259 LSB
+     - 1.517 V
+     - 0.018 LSB
+     - -1.82 mV
+   * - ss, res and cap bcs, 27 C
+     - 4.24 ns
+     - 229.5 uV
+     - 0.267 LSB
+     - 1.564 V
+     - 0.032 LSB
+     - RAILS_SS
+
+Every comparator, DNL and bootstrap row holds at every crossing. The rails bench misses its
+row at every crossing by the dip of top_p at 0 V input described under Performance, and at
+slow, -20 C also by an undershoot of top_n at k = 4 at 1.0 V input, where the N pull-downs
+outrun the pull-ups that hold the other halves. Both stand on the pending list.
+
+Layout
+------
+
+.. figure:: plots/layout.png
+
+   The drawn cdac (layout/cdac.tcl, drawn by ``make layout``, plotted by doc/plots/layout.py).
+
+The cdac is one 34 x 34 grid of 2.8 x 2.8 um cap_cmim units at a 4.6 um pitch, 35620 um2 with
+its switches. The P array takes the 16 rows above the comparator axis and the N array the 16
+below, mirrored, inside one ring of dummy units. The MSB halves share the two edge column pairs
+row by row, lines 2 to 5 take whole mirrored column pairs, and the middle columns hold lines 6
+to 16 and the lift in point symmetry. Each top plate is a set of TopMetal1 column stripes
+joined by one TopMetal2 row one row off the axis, which keeps the top_p to top_n coupling at
+5.2 fF. Unit bottoms run down Metal4 tracks in their column to Metal3 buses beyond the ring,
+the P buses above and the N buses below, and the bottom switches sit beyond the buses. The
+drivers stay a schematic leaf. ``signoff run signoff/cdac.toml`` finds no DRC error and an
+LVS match, and layout/rules.py finds no LU.b or wide-line spacing violation. The extracted cell
+adds 4.0 units of fixed capacitance to each top plate at typical (3.7 at slow, 4.4 at fast),
+against 5.3 units left of the plan's 10-unit budget by the comparator.
 
 Performance
 -----------

@@ -99,7 +99,7 @@ table says so, and the item is on the pending list.
        one to the next, held to the static limit of 2 LSB; 1 LSB at typical (``signoff sim
        signoff/adc.toml continuous --corner typical``, extracted array). The old precharge is
        the planted fault drivers_enabled_through_k0 (R15); on a copy with it the same run read
-       8 LSB.
+       12 LSB.
    * - S2
      - After a long reset the boost capacitors have leaked, and the first conversion sampled
        through nearly-off switches, about 50 LSB high, with valid asserted. The next results
@@ -170,7 +170,7 @@ table says so, and the item is on the pending list.
      - Breaks the fault check of CI
      - The planted fault is now the old precharge, drivers_enabled_through_k0, and the
        continuous row also runs at 749.512 mV.
-     - CI shows continuous_code_error failing on the fault (8 LSB at typical in one run by hand).
+     - CI shows continuous_code_error failing on the fault (12 LSB at typical in one run by hand).
    * - R16
      - The rule of no terminal pair above 1.65 V included gate to bulk, which every
        bootstrapped switch exceeds for the whole track.
