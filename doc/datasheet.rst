@@ -170,35 +170,50 @@ of MIM decoupling. While tracking, the N top plate takes C_N (VIN_prev - VIN) fr
 near 1.3 us. With a constant input only the switch and bootstrap charge of each cycle reaches
 vcm.
 
-.. list-table:: Six conversions of 0 V in a row (``make continuous``, typical, schematic)
+.. list-table:: Six conversions in a row (``make continuous``, typical, 1.08 V, extracted array)
    :header-rows: 1
 
    * - Conversion
-     - vcm at sampling (mV)
+     - vcm at sampling, 0 V (mV)
+     - Code
+     - vcm at sampling, 749.512 mV (mV)
      - Code
    * - 1
-     - 498.585
+     - 497.204
      - 0
+     - 497.724
+     - 768
    * - 2
-     - 498.575
+     - 496.737
      - 0
+     - 496.253
+     - 768
    * - 3
-     - 498.570
+     - 497.045
      - 0
+     - 495.701
+     - 769
    * - 4
-     - 498.567
+     - 497.212
      - 0
+     - 495.405
+     - 769
    * - 5
-     - 498.565
+     - 497.302
      - 0
+     - 495.246
+     - 769
    * - 6
-     - 498.564
+     - 497.350
      - 0
+     - 495.160
+     - 769
 
-vcm settles 1.44 mV below VREF/2 and repeats within 25 uV from one sampling instant to the next,
-and the code is 0 in all six, with valid low, as for the first seven results after reset. The
-single conversion of the static bench samples at 498.6 mV, so it sees the same vcm as
-continuous conversion. The run took about 15 min on one thread.
+At 0 V vcm settles about 2.7 mV below VREF/2. At 749.512 mV it falls by 2.6 mV over six
+conversions, mostly through the charge that the N top switch, bootstrap_n and the comparator's
+input switches move in each cycle, and the code settles 2 LSB above the ideal 767, at the
+limit of the static row. The single conversion of the static bench samples with vcm at its
+first value, so it does not see that drift; the continuous row (three conversions) does.
 
 Transfer
 --------
@@ -262,7 +277,53 @@ than 116 mV to either rail at every corner (design-review case R6). All figures 
 Input steps
 -----------
 
-STEPS
+The N array takes C_N (VIN_prev - VIN) from vcm while it tracks, so a full-scale step leaves
+vcm off by about a tenth of the step at the next sampling instant, and it recovers with
+tau = R_th (C_d + C_N) (design-review cases R2 and R18). The step comes during the hold of the
+first conversion, so the second conversion is the first of the new input.
+
+.. list-table:: Full-scale steps (``make steps``, typical, 1.08 V, extracted array)
+   :header-rows: 1
+
+   * - Conversion after the step
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - 0 to 1.0 V, code error (LSB)
+     - -113
+     - -60
+     - -31
+     - -16
+     - -8
+     - -4
+     - -1
+     - 0
+   * - 1.0 to 0 V, code error (LSB)
+     - +113
+     - +60
+     - +32
+     - +17
+     - +9
+     - +4
+     - +2
+     - +1
+
+Codes come within 1 LSB from the seventh conversion after a rising step and the eighth after
+a falling one; valid stays low for the first seven results after reset for the same reason.
+The same run finds no device above 1.48 V, and ``make overstress`` (fast, -20 C) finds 1.60 V
+at 1.32 V and 1.45 V at 1.08 V, on every switch, bootstrap device and comparator input device.
+Two cases of these runs are open. The floating top_p returns at k = 0 up to 42 mV above vdd
+after a step at 1.08 V (38 mV at typical), because the P pull-ups drag the other halves of the
+shared plate upward; this lies outside the window of the static rows. And a full-scale fall
+with a 1 ns edge while top_p tracks put 1.76 V on the P top switch at fast, -20 C, 1.32 V in a
+first placement of the step, since the resistor-fed gate follows vin down with a delay; an
+input that falls faster than the gate's time constant of a few ns during tracking is outside
+the rated use.
 
 Crossings
 ---------
@@ -315,7 +376,7 @@ the schematics of the other blocks.
      - 0.267 LSB
      - 1.564 V
      - 0.032 LSB
-     - RAILS_SS
+     - -11.9 mV
 
 Every comparator, DNL and bootstrap row holds at every crossing. The rails bench misses its
 row at every crossing by the dip of top_p at 0 V input described under Performance, and at
