@@ -16,16 +16,22 @@ VECTORS.update(track_p="v(xadc.track_p)", gate_p="v(xadc.xcore.gate_p)", top_p="
                top_n="v(xadc.xcore.top_n)", vcm="v(xadc.vcm)")
 
 
-def main():
+def convert(inputs_mv, prefix):
+    """One conversion of each input, each its own transient, then the code error and the
+    top-plate extremes of all of them."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     logic = ROOT / "benches/sar_logic_cosim.spice"
     stop = 60 + 19 * PERIOD_NS
-    decks = [(f"static_{index}",
-              deck(f"static conversion at {millivolts} mV", logic, millivolts * 1e-3, stop,
-                   f"static_{index}.txt", VECTORS, reset_edge=True))
-             for index, millivolts in enumerate(INPUTS_MV)]
+    decks = [(f"{prefix}_{index}",
+              deck(f"conversion at {millivolts} mV", logic, millivolts * 1e-3, stop,
+                   f"{prefix}_{index}.txt", VECTORS, reset_edge=True))
+             for index, millivolts in enumerate(inputs_mv)]
     run(folder, decks)
-    static.main(folder)
+    static.main(folder, prefix, len(inputs_mv))
+
+
+def main():
+    convert(INPUTS_MV, "static")
 
 
 if __name__ == "__main__":
