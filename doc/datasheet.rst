@@ -406,129 +406,93 @@ against 5.3 units left of the plan's 10-unit budget by the comparator.
 Performance
 -----------
 
-.. list-table:: Results of ``signoff run signoff/adc.toml``, 2026-12-25, schematic with estimated wire loads
+.. list-table:: Results of ``signoff run signoff/adc.toml`` in the CI run of 2026-12-25 (extracted cdac, other blocks schematic)
    :header-rows: 1
 
    * - Row
      - Limit
      - Figure
      - Worst corner
-     - From
      - Bench
    * - static code error, eight inputs
      - at most 2 LSB
-     - 2 LSB (1 at slow)
-     - typical, fast
-     - schematic
+     - 1 LSB at every corner
+     - all
      - static
-   * - top plates above ground
+   * - top plates above ground, whole cycle
      - at least 0 mV
-     - 0.50 mV
-     - fast
-     - schematic
+     - -2.96 mV, not met
+     - slow
      - static
-   * - top plates below vdd
+   * - top plates below vdd, whole cycle
      - at least 0 mV
-     - 44.4 mV
+     - 11.0 mV
      - fast
-     - schematic
      - static
    * - whole converter, gate-level logic
      - at most 2 LSB
      - 1 LSB (340 for 341)
      - typical
-     - schematic
      - whole
-   * - three conversions of 0 V in a row
+   * - continuous conversion, 0 V and 749.512 mV
      - at most 2 LSB
-     - 0 LSB
+     - 2 LSB
      - typical
-     - schematic
      - continuous
+   * - top plates at 1.32 V, whole cycle
+     - at least 0 mV
+     - -16.9 mV, not met; 303.9 mV below vdd
+     - slow; fast
+     - rails
+   * - bootstrap device voltage at 1.32 V
+     - at most 1.65 V
+     - 1.598 V
+     - slow
+     - bootstrap
    * - comparator offset sigma
      - at most 4 mV
-     - 2.43 mV, 30 samples
+     - 2.44 mV, 30 samples
      - slow
-     - schematic
      - comparator_offset
    * - comparator decision at 1 mV
      - at most 15 ns
      - 4.17 ns
      - slow
-     - schematic
      - comparator_delay
    * - comparator noise, rms (an estimate from .noise)
      - at most 300 uV
-     - 210.7 uV
+     - 222.2 uV
      - fast, 85 C
-     - schematic
      - comparator_noise
    * - DNL under mismatch
      - at most 0.5 LSB (stretch 0.3)
-     - 0.202 LSB, 30 samples
+     - 0.263 LSB, 30 samples
      - typical
-     - schematic; the array is not drawn
      - cdac_dnl
    * - total power with reference current
      - at most 90 uW
-     - 62.4 uW (logic 29.7)
+     - 63.0 uW (logic 28.8)
      - typical, 1.2 V
-     - schematic
      - whole
    * - SNDR, SFDR (stretch), model agreement
      - 55 dB, 68 dB, 1 LSB
      - not measured: the model is not built
      -
-     - model
      - pending
-   * - logic bench, reset test
-     - 0 failures, 0 unknown bits
+   * - logic bench, reset test, flow
+     - 0 failures, 0 unknown bits, no negative slack or violation
      - not measured: not built
      -
-     - RTL
-     - pending
-   * - flow slack and violations
-     - at least 0 ns, 0
-     - not measured: the flow is not built
-     -
-     - routed logic
      - pending
 
-.. list-table:: Static conversions at typical (same run)
-   :header-rows: 1
-
-   * - vin (mV)
-     - Code
-     - Ideal
-   * - 0.000
-     - 0
-     - 0
-   * - 3.418
-     - 3
-     - 3
-   * - 250.488
-     - 255
-     - 256
-   * - 499.512
-     - 511
-     - 511
-   * - 500.488
-     - 512
-     - 512
-   * - 749.512
-     - 768
-     - 767
-   * - 996.582
-     - 1022
-     - 1020
-   * - 1000.000
-     - 1023
-     - 1023
-
-At slow the codes differ from the ideal by at most 1 LSB, and at fast they are those of typical.
+In the same run the static codes are 0, 3, 256, 511, 512, 768, 1021 and 1023 for the eight
+inputs at every corner, 1 LSB high at 749.512 and 996.582 mV. The top-plate row at 0 V input is
+missed by the dip of top_p at each opening of its switch (-1.12 mV at typical, -2.96 mV at
+slow), and at 1.32 V the rails row also by the undershoot of top_n at k = 4 at slow; both stand on
+the pending list with the runs that were tried (design notes, Top plates over the whole cycle at
+0 V input).
 
 Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical
-and 1.2 V, with the logic as synthesised kit gates on transistors. At 1.2 V it is 62.4 uW: 20.7 uW
-analog (vdd), 29.7 uW logic (vddd) and 12.0 uW reference; at 1.08 V it is 51.2 uW (whole
-bench, same run). The logic's share includes the kit buffers that load data and valid in
-the bench, which run from vddd.
+with the logic as synthesised kit gates on transistors. At 1.2 V it is 63.0 uW: 20.7 uW analog
+(vdd), 28.8 uW logic (vddd) and 13.6 uW reference; at 1.08 V it is 51.4 uW. The logic's share
+includes the kit buffers that load data and valid in the bench, which run from vddd.

@@ -11,20 +11,24 @@ capdualsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG
 
 ## Results
 
-Figures from the last full run of `signoff run signoff/adc.toml`, 2026-12-25; every one comes from the schematic with estimated wire loads, and no block is drawn yet. The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), all at 1.08 V unless named. Rows not yet measured are on the pending list.
+Figures from `signoff run signoff/adc.toml` in the run of .ci/run on a clean clone, 2026-12-25. The cdac (both arrays and their switches) comes from its extracted layout; the drivers, bootstraps, comparator and vcm_ref are schematics with estimated wire loads, so signoff labels each row "on the schematic". The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), at 1.08 V unless named. Rows not met or not yet measured are on the pending list.
 
 | row | limit | figure | worst corner | from | bench |
 |---|---|---|---|---|---|
-| static code error, eight inputs | at most 2 LSB | 2 LSB (1 at slow) | typical, fast | schematic | static |
-| top plates above ground | at least 0 mV | 0.50 mV | fast | schematic | static |
-| top plates below vdd | at least 0 mV | 44.4 mV | fast | schematic | static |
-| whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | schematic | whole |
-| three conversions of 0 V in a row | at most 2 LSB | 0 LSB | typical | schematic | continuous |
-| comparator offset sigma | at most 4 mV | 2.43 mV, 30 samples | slow | schematic | comparator_offset |
+| static code error, eight inputs | at most 2 LSB | 1 LSB at every corner | all | extracted array | static |
+| top plates above ground, whole cycle | at least 0 mV | -2.96 mV, not met (pending) | slow | extracted array | static |
+| top plates below vdd, whole cycle | at least 0 mV | 11.0 mV | fast | extracted array | static |
+| whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | extracted array | whole |
+| continuous conversion, 0 V and 749.512 mV (own row) | at most 2 LSB | 2 LSB | typical | extracted array | continuous |
+| top plates at 1.32 V, whole cycle (own rows) | at least 0 mV | -16.9 mV, not met (pending); 303.9 mV below vdd | slow; fast | extracted array | rails |
+| bootstrap device voltage at 1.32 V (own row) | at most 1.65 V | 1.598 V | slow | extracted array | bootstrap |
+| bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 28.8 ns; 0.135 LSB; 117 mV | fast; slow; fast | extracted array | bootstrap |
+| comparator offset sigma | at most 4 mV | 2.44 mV, 30 samples | slow | schematic | comparator_offset |
 | comparator decision at 1 mV | at most 15 ns | 4.17 ns | slow | schematic | comparator_delay |
-| comparator noise, rms (an estimate from .noise) | at most 300 uV | 210.7 uV | fast, 85 C | schematic | comparator_noise |
-| DNL under mismatch | at most 0.5 LSB (stretch 0.3) | 0.202 LSB, 30 samples | typical | schematic; the array is not drawn | cdac_dnl |
-| total power with reference current | at most 90 uW | 62.4 uW (logic 29.7) | typical, 1.2 V | schematic | whole |
+| comparator noise, rms (an estimate from .noise) | at most 300 uV | 222.2 uV | fast, 85 C | schematic | comparator_noise |
+| DNL under mismatch | at most 0.5 LSB (stretch 0.3) | 0.263 LSB, 30 samples | typical | extracted array | cdac_dnl |
+| total power with reference current | at most 90 uW | 63.0 uW (logic 28.8) | typical, 1.2 V | extracted array | whole |
+| cdac alone: DRC, LVS, fixed top-plate capacitance (signoff/cdac.toml) | 0, match, at most 5.3 units | 0, match, 4.4 units | fast | extracted array | cdac_fixed |
 | SNDR, SFDR (stretch), model agreement | 55 dB, 68 dB, 1 LSB | not measured: the model is not built |  | model | pending |
 | logic bench, reset test | 0 failures, 0 unknown bits | not measured: not built |  | RTL | pending |
 | flow slack and violations | at least 0 ns, 0 | not measured: the flow is not built |  | routed logic | pending |
@@ -63,11 +67,11 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk). The build needs ngspice 45
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. The times of static, whole and continuous are the elapsed times of their ngspice processes in the CI run of 2026-12-25 on 8 cores, with about one process a core; those of the comparator and cdac_dnl benches are user times from earlier `signoff sim signoff/adc.toml BENCH --corner CORNER` runs.
+Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 the spec stage of signoff/adc.toml took 31 min on 8 cores, set by the two whole runs (about 28 min each with every core busy), and the whole of .ci/run took about 40 min; this is past the 30-minute aim (design-review case R17). The bootstrap bench's operating point converges only through ngspice's transient fallback, which signoff notes.
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
-| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion | code_error_lsb, top_low_mv, top_high_mv | 66 to 116 s a transient, about 12 min a corner |
+| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion | code_error_lsb, top_low_mv, top_high_mv | about 6 min a corner on two processes |
 | whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 17 min a run |
 | continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V and of 749.512 mV after one reset, vcm carried from one to the next (design-review cases S1 and R15) | code_error_lsb, vcm_step_mv | about 4 min a corner on two processes |
 | rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the load edge; its rows run at 1.32 V | top_low_mv, top_high_mv | about 2.5 min a corner on two processes |
