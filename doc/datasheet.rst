@@ -270,9 +270,11 @@ crossing (row bootstrap_stress; the largest is 1.598 V at slow, 1.32 V). Gate to
 2.2 V and junction reverse bias 2.2 V at 1.32 V, since a bootstrapped gate holds VIN + VDD over
 a vss bulk for the whole track; they are printed apart and not judged against 1.65 V. top_p is
 within 0.14 LSB of the input pin at the sampling instant after a full-scale step at slow,
--20 C, 1.08 V (row bootstrap_track), and top_n settles onto vcm through bootstrap_n with more
-than 116 mV to either rail at every corner (design-review case R6). All figures come from
-``signoff sim signoff/adc.toml bootstrap`` and from ``make crossings`` on the extracted array.
+-20 C, 1.08 V (row bootstrap_track). After a full-scale step top_n settles onto vcm through
+bootstrap_n within 198 ns of its gate's start at slow, -20 C, 1.08 V (178 ns at typical), inside
+the 214 ns from k = 0 to the sampling instant, and stays more than 116 mV from either rail at
+every corner (design-review case R6, settle_n_ns of the bench). All figures come from the
+bootstrap bench in the CI run of 2026-12-25 and from ``make crossings``, on the extracted array.
 
 Input steps
 -----------
