@@ -48,7 +48,7 @@ Rcomp_clk comp_clk 0 50
 
 Xvcm vref vcm 0 vcm_ref
 
-* the sizes of adc_core
+* the sizes of adc_core, which tests/test_bootstrap_bench.py holds equal
 Xboot_p vin track_p gate_p vdd 0 bootstrap gate_length=100u boost_size=20u
 Xboot_n vcm track_n gate_n vdd 0 bootstrap gate_length=2u boost_size=14u
 Xboot_bottom vin track_bottom gate_bottom vdd 0 bootstrap gate_length=50u boost_size=20u
@@ -77,7 +77,8 @@ Xw_track_p track_p 0 cparasitic c=10f
 Xw_track_n track_n 0 cparasitic c=10f
 Xw_track_bottom track_bottom 0 cparasitic c=10f
 Xw_drive drive 0 cparasitic c=10f
-Xw_lift lift 0 cparasitic c=10f
+Xw_lift_p lift_p 0 cparasitic c=10f
+Xw_lift_n lift_n 0 cparasitic c=10f
 Xw_comp comp 0 cparasitic c=5f
 
 * up step: vin at 1.0 V with every bottom-sampled line and top_p at ground and top_n on vcm;
@@ -294,7 +295,7 @@ foreach line bp12 bp13 bp14 bp15 bp16 bpbalance bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 
     let across = vecmax(abs(v($line) - v($other)))
     if across > stress_v
       let stress_v = across
-      set worst_pair = $line-$other
+      set worst_pair = {$line}-{$other}
     end
   end
 end

@@ -228,8 +228,9 @@ comparator's P input 5.4 units, five MIM units of the array's size and its input
 
 The comparator's preamp gates are off the plates while they track, so the gate capacitance,
 18 fF at 0 V and 113 fF at 1.0 V input, no longer bends the transfer. On the schematic array
-the eight static inputs convert with no code error at typical, slow and fast, and ``make
-transfer`` converts 32 more code centres (16, 48, ... 1008) at typical, every one to its ideal
+the eight static inputs converted with no code error at typical, slow and fast (``signoff sim
+signoff/adc.toml static`` at each corner, before the array was drawn and the bootstrap rates
+changed), and ``make transfer`` converts 32 more code centres (16, 48, ... 1008) at typical, every one to its ideal
 code. From the residue on the plates at the last decision, that sweep has an offset of
 -0.41 LSB, a gain error of +0.23 LSB and an INL of 0.019 LSB (schematic array, 32 conversions
 on two processes in 20.5 min). On the extracted array the static run at typical has a code
@@ -273,8 +274,14 @@ within 0.14 LSB of the input pin at the sampling instant after a full-scale step
 -20 C, 1.08 V (row bootstrap_track). After a full-scale step top_n settles onto vcm through
 bootstrap_n within 198 ns of its gate's start at slow, -20 C, 1.08 V (178 ns at typical), inside
 the 214 ns from k = 0 to the sampling instant, and stays more than 116 mV from either rail at
-every corner (design-review case R6, settle_n_ns of the bench). All figures come from the
+every corner (design-review case R6, settle_n_ns of the bench). These figures come from the
 bootstrap bench in the CI run of 2026-12-25 and from ``make crossings``, on the extracted array.
+In that run the bench's wire loads sat on a lift line that no longer exists; with them moved
+onto lift_p and lift_n (``signoff sim signoff/adc.toml bootstrap`` at each corner) the tracking
+error at slow reads 0.19 LSB and top_n stays at least 228 mV from either rail, while the
+device voltages move by under 1 mV. A change that small should not move top_n by 200 mV, and
+the bench's operating point converges only through ngspice's transient fallback, so its start
+state is on the pending list.
 
 Input steps
 -----------

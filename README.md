@@ -22,7 +22,7 @@ Figures from `signoff run signoff/adc.toml` in the run of .ci/run on a clean clo
 | continuous conversion, 0 V and 749.512 mV (own row) | at most 2 LSB | 2 LSB | typical | extracted array | continuous |
 | top plates at 1.32 V, whole cycle (own rows) | at least 0 mV | -16.9 mV, not met (pending); 303.9 mV below vdd | slow; fast | extracted array | rails |
 | bootstrap device voltage at 1.32 V (own row) | at most 1.65 V | 1.598 V | slow | extracted array | bootstrap |
-| bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 28.8 ns; 0.135 LSB; 117 mV | fast; slow; fast | extracted array | bootstrap |
+| bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 28.7 ns; 0.193 LSB; 228 mV, from `signoff sim signoff/adc.toml bootstrap` at each corner after the CI run, once the bench's lift lines carried their wire loads (the CI run read 0.135 LSB and 117 mV) | fast; slow; slow | extracted array | bootstrap |
 | comparator offset sigma | at most 4 mV | 2.44 mV, 30 samples | slow | schematic | comparator_offset |
 | comparator decision at 1 mV | at most 15 ns | 4.17 ns | slow | schematic | comparator_delay |
 | comparator noise, rms (an estimate from .noise) | at most 300 uV | 222.2 uV | fast, 85 C | schematic | comparator_noise |
