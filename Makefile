@@ -12,7 +12,7 @@ LAYOUT := build/layout/cdac.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 
-.PHONY: all cosim synth layout rules extract check-array sim whole continuous long-reset transfer steps overstress crossings test clean
+.PHONY: all cosim synth layout rules extract check-array sim whole continuous long-reset transfer steps overstress beyond crossings test clean
 
 all: cosim synth
 
@@ -72,6 +72,10 @@ steps: cosim
 # full-scale steps at fast, -20 C, at 1.32 V and 1.08 V (design-review cases R4 and R13)
 overstress: cosim
 	STEPS_AFTER=2 signoff sim crossings/adc.toml steps --corner fast --at temp=-20.0 --at vdd=1.32,1.08 --out build/signoff/overstress
+
+# inputs of -0.1 V and 1.1 V, then a step to the nearest code centre inside the range, typical
+beyond: cosim
+	STEPS_CASES=beyond STEPS_AFTER=8 signoff sim crossings/adc.toml steps --corner typical --out build/signoff/beyond
 
 # each block's shortest bench at the crossings of the ranges
 crossings: cosim

@@ -4,7 +4,8 @@ terminal-pair voltage of every switch, bootstrap device and comparator input dev
 
 A command bench of the crossings configuration: `make steps` runs it at typical, and
 `make overstress` at fast, -20 C, 1.32 V and 1.08 V. STEPS_AFTER sets how many conversions
-follow the step (default 8).
+follow the step (default 8). STEPS_CASES=beyond runs inputs beyond both ends of the range
+instead, each followed by a step back to the nearest code centre inside it (`make beyond`).
 """
 
 import os
@@ -19,7 +20,8 @@ from measure.stress import connections, mapped, subcircuit, worst
 from measure.top_plate import extremes
 from measure.waves import column, crossings, read_table, value_at
 
-DIRECTIONS = {"up": (0.0, 1.0), "down": (1.0, 0.0)}
+CASES = {"full": {"up": (0.0, 1.0), "down": (1.0, 0.0)},
+         "beyond": {"below": (-0.1, 0.003418), "above": (1.1, 0.996582)}}
 CIRCUITS = ROOT / "circuits"
 
 VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk", "rst_n")}
@@ -61,6 +63,7 @@ def column_name(net):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     after = int(os.environ.get("STEPS_AFTER", "8"))
+    directions = CASES[os.environ.get("STEPS_CASES", "full")]
     vdd = float(os.environ["SIGNOFF_VDD"])
     parts = devices()
     nets = sorted({net for _, *terminals in parts for net in terminals} - {"0", "vss"})
@@ -75,7 +78,7 @@ def main():
     step_ns = first_sample + PERIOD_NS
     stop = 60 + (19 + 14 * after) * PERIOD_NS
     decks = []
-    for direction, (start, end) in DIRECTIONS.items():
+    for direction, (start, end) in directions.items():
         text = deck(f"{direction} step, {start} V to {end} V", ROOT / "benches/sar_logic_cosim.spice",
                     start, stop, f"steps_{direction}.txt", vectors, reset_edge=True)
         text = text.replace(f"Vvin vin_source 0 {start:.9g}",
@@ -85,7 +88,7 @@ def main():
     run(folder, decks, jobs=2)
 
     lowest, margin, stress = [], [], []
-    for direction in DIRECTIONS:
+    for direction in directions:
         table = read_table(folder / f"steps_{direction}.txt")
         threshold = 0.5 * vdd
         vref = column(table, "vref_source")[0]
