@@ -89,6 +89,11 @@ long-reset: cosim extract
 transfer: cosim extract
 	$(PYTHON) benches/transfer.py build/transfer
 
+# the logic through the stock OpenROAD flow, timed routed at slow and fast; about 2 min on two cores
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # a failed configuration stops here, since CI reads the verdict of the last one alone
 test: all check-array layout rules
 	$(PYTHON) -m pytest -q tests

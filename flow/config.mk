@@ -9,14 +9,15 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/sar_logic.sdc
 
-# repair at both library corners, not only the typical one
+# Repair at both Liberty corners, not only the typical one. No setup margin is set,
+# since the latch that borrows ends with a slack of exactly zero and repair would
+# chase it.
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
 
 # small die without pads; the margin leaves room for the platform's core ring
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.7
 
 # Liberty's fanout limit of 8 also binds the clock tree
 export CTS_CLUSTER_SIZE = 8
