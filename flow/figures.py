@@ -118,7 +118,7 @@ def main():
         return 1
     for name, number in result.items():
         text = str(number) if isinstance(number, int) else f"{number:.4g}"
-        print(f"flow.{name} = {text}")
+        print(f"{name} = {text}")
     return 0
 
 
