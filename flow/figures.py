@@ -54,6 +54,9 @@ def timing(text, source):
 
 def power_uw(text, source):
     section = block(text, "power", source)
+    annotated = re.search(r"^vcd\s+(\d+)\s*$", section, re.M)
+    if not annotated or int(annotated.group(1)) == 0:
+        raise ReportError(f"{source}: no activity was taken from the simulation")
     match = re.search(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}", section, re.M)
     if not match:
         raise ReportError(f"{source}: no total power")

@@ -46,8 +46,11 @@ puts "slew_violations = [sta::max_slew_violation_count]"
 puts "capacitance_violations = [sta::max_capacitance_violation_count]"
 puts "fanout_violations = [sta::max_fanout_violation_count]"
 
-if { [info exists ::env(STA_POWER)] } {
+if { [info exists ::env(STA_VCD)] } {
   puts "== power"
+  # activity of the registers and ports from an RTL run; the timer spreads it through the gates
+  read_vcd -scope activity_tb/dut $::env(STA_VCD)
+  report_activity_annotation
   report_power
   puts "== end power"
   report_design_area

@@ -12,7 +12,9 @@ actual time borrow                    249.92
 --------------------------------------------
 """
 
-POWER = """Group                  Internal  Switching    Leakage      Total
+POWER = """vcd            81
+unannotated  1106
+Group                  Internal  Switching    Leakage      Total
                           Power      Power      Power      Power (Watts)
 ----------------------------------------------------------------
 Sequential             7.38e-05   6.96e-06   3.29e-08   8.08e-05  56.0%
@@ -94,6 +96,12 @@ def test_truncated_timing_log_fails(tmp_path):
 def test_missing_power_fails(tmp_path):
     with pytest.raises(ReportError):
         figures(work_tree(tmp_path, typical=corner_log()))
+
+
+def test_power_without_simulated_activity_fails(tmp_path):
+    typical = corner_log(power=True).replace("vcd            81", "vcd             0")
+    with pytest.raises(ReportError, match="activity"):
+        figures(work_tree(tmp_path, typical=typical))
 
 
 def test_half_a_borrow_block_fails():
