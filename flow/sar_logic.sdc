@@ -7,14 +7,15 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # The track_bottom latch is transparent while drive is low, from the rising edge of
 # cycle 0 to that of cycle 4 of the 14-cycle conversion. Its enable gets a clock of
-# that shape, so that the latch is timed as one; the latency from clk through the
-# drive flop is its source latency.
+# that shape (high from edge 9 to edge 29 of clk), so that the latch is timed as one,
+# with the path from clk through the drive flop as its source latency.
 set latch_enable [get_pins -hierarchical track_bottom*/GATE_N]
 create_generated_clock -name drive_gate -source [get_ports clk] -edges {9 29 37} $latch_enable
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# ports
 set_driving_cell -lib_cell sg13g2_buf_8 [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_2 [get_ports rst_n]
 set_driving_cell -lib_cell sg13g2_nand2_1 [get_ports comp]
@@ -46,7 +47,9 @@ set_output_delay -clock clk -min 0.0 -clock_fall -add_delay $clocked
 # The timer starts track_bottom at the latch's opening edge (cycle 0) and adds the
 # time that D borrows. D last changes on the falling edge of cycle 3, and the bottom
 # switches must be open before drive enables the drivers at cycle 4, so the check is
-# moved to the rising edge of cycle 4. Hold stays at the opening edge.
+# moved to the rising edge of cycle 4. Hold stays at the opening edge. The latch's
+# output never changes at that edge, since D is low through cycles 13 and 0 up to
+# the falling edge, so the looser check on the enable path costs nothing.
 set_output_delay -clock clk -max [expr {$clk_period / 2 - $output_budget}] $latched
 set_output_delay -clock clk -min 0.0 -add_delay $latched
 set_multicycle_path -setup 4 -from [get_clocks drive_gate] -to $latched
