@@ -95,5 +95,10 @@ test: all check-array layout rules
 	signoff run signoff/cdac.toml
 	signoff run signoff/adc.toml
 
+# the logic's self-checking testbench around the model and its reset test, in Icarus
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py build/logic
+
 clean:
 	rm -rf build
