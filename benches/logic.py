@@ -1,9 +1,6 @@
 """Self-checking testbench of sar_logic around the model, and its reset test, in Icarus.
 
-As a sign-off bench (no argument) it works in $SIGNOFF_DIR; `make logic` runs it in
-build/logic. It prints failures (the failed checks of both benches) and reset_unknowns (unknown
-or floating output bits after reset), and exits non-zero when a compile or a run fails or a
-summary line is missing.
+Without an argument it works in $SIGNOFF_DIR; `make logic` gives it build/logic.
 """
 
 import os

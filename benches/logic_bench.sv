@@ -120,8 +120,11 @@ module logic_bench;
         last_edge = $realtime;
         if (rst_n) begin
             now = stage();
-            if (now >= 4 && now <= 13)
+            if (now >= 4 && now <= 13) begin
                 decisions[13 - now] = dut.logic_core.comp;
+                if ((^dut.logic_core.comp) === 1'bx)
+                    fail($sformatf("decision %0d unknown", now - 3));
+            end
             expected_valid = 1'b0;
             if (now == 13) begin
                 {last_dp, last_dn} = reference_lines(9, decisions);
@@ -160,6 +163,8 @@ module logic_bench;
         logic [9:0] code;
         now = stage();
 
+        if ((^{data, valid}) === 1'bx)
+            fail($sformatf("data %b valid %b unknown", data, valid));
         if (data !== expected_data)
             fail($sformatf("data %b, decisions %b", data, expected_data));
         if (valid !== (expected_valid && now == 0))

@@ -74,7 +74,7 @@ module logic_reset;
     task automatic sample(input string where);
         int count = 0;
         for (int index = 0; index < $bits(outputs); index++)
-            if ($isunknown(outputs[index]))
+            if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
                 count++;
         samples++;
         if (!checking) begin
