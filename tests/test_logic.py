@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -107,3 +108,25 @@ def test_failed_compile_stops(tmp_path):
     broken.write_text("module sar_logic (input logic clk;\n")
     with pytest.raises(SystemExit):
         simulate(tmp_path, "logic_reset", (broken, "benches/logic_reset.sv"), [])
+
+
+def run_bench(folder, logic):
+    sources = (logic, "model/adc_model.sv", "benches/logic_bench.sv")
+    text, _ = simulate(folder, "logic_bench", sources, ["+seed=20261225", "+conversions=200"])
+    return summary(text, "bench", BENCH)
+
+
+def test_bench_passes_the_logic(tmp_path):
+    found = run_bench(tmp_path, "rtl/sar_logic.sv")
+    assert found["conversions"] >= 200
+    assert found["zero_codes"] > 0 and found["full_codes"] > 0
+    assert found["failures"] == 0
+
+
+def test_bench_catches_the_planted_fault(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl/sar_logic.sv").write_text((ROOT / "rtl/sar_logic.sv").read_text())
+    with open(ROOT / "tests/faults/dac_n_wrong_half.patch") as patch:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path)], stdin=patch, check=True)
+    found = run_bench(tmp_path, tmp_path / "rtl/sar_logic.sv")
+    assert found["failures"] > 0
