@@ -85,9 +85,9 @@ module logic_bench;
 
     // successive approximation of the bench
     // A decided pair is wholly at ground on the p side and at vref on the n side after a
-    // high decision, and the reverse after a low one. Undecided pairs keep a half at vref
-    // and b half at ground. The lsb unit goes to vref on the n side after a high ninth
-    // decision and on the p side after a low one.
+    // high decision, and the reverse after a low one. Undecided pairs keep their a half at
+    // vref and their b half at ground. The lsb unit goes to vref on the n side after a high
+    // ninth decision and on the p side after a low one.
     function automatic logic [33:0] reference_lines(input int decided, input logic [9:0] code);
         logic [16:0] p = INITIAL;
         logic [16:0] n = INITIAL;
@@ -334,7 +334,6 @@ module logic_bench;
     endtask
 
     initial begin
-        realtime started;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("conversions=%d", target));
 

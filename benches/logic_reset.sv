@@ -141,6 +141,21 @@ module logic_reset;
         sample("release");
     endtask
 
+    // a pulse that ends before the next clock edge
+    task automatic short_reset();
+        resets++;
+        @(posedge clk or negedge clk);
+        #(uniform(1.0, 5.0));
+        rst_n = 1'b0;
+        #(0.01);
+        sample("assertion");
+        #(uniform(1.0, HALF - 8.0));
+        rst_n = 1'b1;
+        edges = 0;
+        #(0.01);
+        sample("release");
+    endtask
+
     // waits until the given rising edge after the release, then a random part of that cycle
     task automatic after_edges(input int count);
         while (edges < count)
@@ -161,16 +176,19 @@ module logic_reset;
         rst_n = 1'b1;
         edges = 0;
 
-        // reset points: mid-conversion, priming, tracking, and short pulses
+        // reset points: mid-conversion, priming, tracking, and pulses between two edges
         for (int point = 0; point < points; point++) begin
             kind = point % 4;
             case (kind)
                 0: after_edges(4 + 14 * pick(0, 9) + pick(4, 13));
                 1: after_edges(pick(0, 3));
                 2: after_edges(4 + 14 * pick(0, 9) + pick(0, 3));
-                default: #(uniform(1.0, 0.9 * PERIOD));
+                default: after_edges(pick(0, 4 + 14 * 2));
             endcase
-            assert_reset(kind == 3 ? uniform(0.05, 0.4) : uniform(0.2, 4.0));
+            if (kind == 3)
+                short_reset();
+            else
+                assert_reset(uniform(0.2, 4.0));
         end
 
         // a full run of results after the last release
