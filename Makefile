@@ -95,5 +95,26 @@ test: all check-array layout rules
 	signoff run signoff/cdac.toml
 	signoff run signoff/adc.toml
 
+.PHONY: model model-steps model-transfer model-plots
+
+# the model bench at typical: block runs, then the model on a -0.5 dBFS sine at 14.40 kHz
+# and 497.8 kHz, 4096 valid results each
+model:
+	signoff sim signoff/adc.toml model --corner typical
+
+# full-scale steps both ways on the model at typical, twelve conversions after each
+# (design-review cases R2 and R18)
+model-steps: extract
+	$(PYTHON) benches/model_sweeps.py steps build/model_steps
+
+# the model on the inputs of make transfer and the static inputs at typical
+model-transfer: extract
+	$(PYTHON) benches/model_sweeps.py transfer build/model_transfer
+
+# spectrum and transfer plots from the runs above and make transfer (needs matplotlib)
+model-plots:
+	$(PYTHON) doc/plots/model_spectrum.py build/signoff/adc.sim.model/spec/model/typical doc/plots/model_spectrum.png "make model (typical, extracted cdac)"
+	$(PYTHON) doc/plots/transfer.py build/transfer/table.txt build/model_transfer/table.txt doc/plots/transfer.png "make transfer and make model-transfer (typical, extracted cdac)"
+
 clean:
 	rm -rf build

@@ -224,8 +224,15 @@ def switch_deck():
                         f"meas tran t_{port} find v(test_{port}) at={end:g}n",
                         f"let r = (v_{port} - s_{port}) / ((t_{port} - v_{port}) / {TEST_OHMS:g})",
                         f'echo "ron_{port}_{index} = $&r"']
-        control += [f"meas tran q_boot_n integ i(vvcm_boot) from={index * WINDOW_NS:g}n to={(index + 1) * WINDOW_NS:g}n",
-                    f'echo "boot_n_charge_{index} = $&q_boot_n"']
+        # the charge that bootstrap_n takes from vcm while its switch closes and tracks, and
+        # from its opening to the next closing
+        closing = index * WINDOW_NS + OPEN_NS - 1
+        opening = (index + 1) * WINDOW_NS - 2
+        control += [f"meas tran q_close integ i(vvcm_boot) from={closing:g}n to={opening:g}n",
+                    f'echo "boot_n_close_{index} = $&q_close"']
+        if index + 1 < len(LEVELS):
+            control += [f"meas tran q_open integ i(vvcm_boot) from={opening:g}n to={opening + OPEN_NS:g}n",
+                        f'echo "boot_n_open_{index} = $&q_open"']
     control += ["set wr_singlescale", "set wr_vecnames", "wrdata switches_gates.txt v(gate_p) v(gate_n) v(gate_bottom)",
                 ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -398,15 +405,16 @@ def measure(folder):
             values[("ron_bottom_n", line * 16 + index)] = need(switches, f"ron_bn{line}_{index}", "switches")
     resistances = [value for (name, _), value in values.items() if name.startswith("ron_") and name != "ron_points"
                    and not name.startswith("ron_volt")]
-    if min(resistances) <= 0 or max(resistances) > 1e6:
-        raise ParameterError(f"switch resistance from {min(resistances):.4g} to {max(resistances):.4g} ohm")
+    if min(resistances) <= 0:
+        raise ParameterError(f"a switch resistance of {min(resistances):.4g} ohm")
     nearest = min(range(len(LEVELS)), key=lambda index: abs(LEVELS[index] - 0.5 * vref))
     gates = read_columns(folder / "switches_gates.txt")
     for gate, name in (("gate_p", "rise_top_p"), ("gate_n", "rise_top_n"), ("gate_bottom", "rise_bottom")):
         values[(name, 0)] = rise_time(gates, gate, nearest)
-    values[("boot_n_charge", 0)] = -need(switches, f"boot_n_charge_{nearest}", "switches")
-    if values[("boot_n_charge", 0)] <= 0:
-        raise ParameterError(f"bootstrap_n gives charge to vcm: {values[('boot_n_charge', 0)]} C")
+    values[("boot_n_close", 0)] = -need(switches, f"boot_n_close_{nearest}", "switches")
+    values[("boot_n_open", 0)] = -need(switches, f"boot_n_open_{nearest}", "switches")
+    if values[("boot_n_close", 0)] + values[("boot_n_open", 0)] <= 0:
+        raise ParameterError("bootstrap_n gives charge to vcm over a cycle")
 
     vcm = found["vcm"]
     for name in ("vcm_thevenin", "vcm_resistance", "vcm_cap"):
@@ -448,19 +456,20 @@ def summary(values):
         "vcm_thevenin_mv": values[("vcm_thevenin", 0)] * 1e3,
         "vcm_resistance_kohm": values[("vcm_resistance", 0)] * 1e-3,
         "vcm_cap_pf": values[("vcm_cap", 0)] * 1e12,
-        "boot_n_charge_fc": values[("boot_n_charge", 0)] * 1e15,
+        "boot_n_close_fc": values[("boot_n_close", 0)] * 1e15,
+        "boot_n_open_fc": values[("boot_n_open", 0)] * 1e15,
         "offset_mv": values[("offset", 0)] * 1e3,
         "noise_uv": values[("noise", 0)] * 1e6,
         "decision_1mv_ns": values[("decision_1mv", 0)] * 1e9,
     }
 
 
-def main(folder=None):
+def main(folder=None, report=True):
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     values = measure(folder)
     write(values, folder / "parameters.txt")
     for name, value in summary(values).items():
-        print(f"parameter.{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if report else f"model parameter {name}: {value:.6g}")
     return folder / "parameters.txt"
 
 

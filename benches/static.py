@@ -4,8 +4,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import model, model_parameters
 from benches.converter import PERIOD_NS, ROOT, deck, run
 from measure import static
+from measure.codes import model_error
+from measure.spectrum import SpectrumError
 
 # code centres of the ideal floor transfer, mV
 INPUTS_MV = (0.0, 3.418, 250.488, 499.512, 500.488, 749.512, 996.582, 1000.0)
@@ -27,12 +30,27 @@ def convert(inputs_mv, prefix):
                    f"{prefix}_{index}.txt", VECTORS, reset_edge=True))
              for index, millivolts in enumerate(inputs_mv)]
     run(folder, decks)
-    static.main(folder, prefix, len(inputs_mv))
+    return static.main(folder, prefix, len(inputs_mv))
+
+
+def compare(results):
+    """The model with parameters from this corner's block runs on the same inputs."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
+    folder.mkdir(exist_ok=True)
+    parameters = model_parameters.main(folder, report=False)
+    inputs = [vin for vin, _ in results]
+    codes = model.constant_codes(folder, inputs, parameters)
+    for (vin, transistor), code in zip(results, codes):
+        print(f"vin {vin * 1e3:9.3f} mV  transistors {transistor:4d}  model {code:4d}")
+    print(f"model_error_lsb = {model_error([code for _, code in results], codes)}")
 
 
 def main():
-    convert(INPUTS_MV, "static")
+    compare(convert(INPUTS_MV, "static"))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (model.ModelError, model_parameters.ParameterError, SpectrumError) as error:
+        sys.exit(f"static: {error}")

@@ -99,3 +99,14 @@ def code_error(codes_and_ideals):
     if not pairs:
         raise ValueError("no conversions")
     return max(abs(code - ideal) for code, ideal in pairs)
+
+
+def model_error(transistor_codes, model_codes):
+    """Largest code difference in LSB between the model and the transistors on the same inputs."""
+    transistor_codes, model_codes = list(transistor_codes), list(model_codes)
+    if not transistor_codes or len(transistor_codes) != len(model_codes):
+        raise ValueError(f"{len(transistor_codes)} transistor codes against {len(model_codes)} of the model")
+    for code in transistor_codes + model_codes:
+        if not isinstance(code, int) or not 0 <= code < FULL:
+            raise ValueError(f"code {code!r} is not a {BITS}-bit code")
+    return max(abs(model - transistor) for transistor, model in zip(transistor_codes, model_codes))

@@ -16,8 +16,8 @@ class SpectrumError(Exception):
 
 
 def read_record(path, points, bits=10):
-    """Codes of the "result INDEX CODE VALID ..." lines of a model run, and its other
-    "name value" lines as a dict."""
+    """Rows (code, valid, further numbers) of the "result INDEX CODE VALID ..." lines of a
+    model run, and its other "name value" lines as a dict."""
     path = Path(path)
     if not path.is_file():
         raise SpectrumError(f"{path}: no such record")
@@ -31,7 +31,7 @@ def read_record(path, points, bits=10):
                 code, valid = int(fields[2]), int(fields[3])
                 if not 0 <= code < 1 << bits:
                     raise SpectrumError(f"{path}:{number}: code {code} outside {bits} bits")
-                codes.append((code, valid))
+                codes.append((code, valid, *(float(field) for field in fields[4:])))
             elif len(fields) == 2:
                 extras[fields[0]] = float(fields[1])
             else:

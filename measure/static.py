@@ -16,7 +16,7 @@ def main(folder, prefix="static", inputs=INPUTS):
     if len(tables) != inputs:
         raise SystemExit(f"{prefix}: {len(tables)} conversion tables in {folder}, expected {inputs}")
 
-    pairs, lows, margins = [], [], []
+    pairs, lows, margins, results = [], [], [], []
     for path in tables:
         table = read_table(path)
         vdd = column(table, "vdd")[0]
@@ -26,6 +26,7 @@ def main(folder, prefix="static", inputs=INPUTS):
         valid = value_at(table["time"], column(table, "valid"), middle) > 0.5 * vdd
         ideal = ideal_code(vin, vref)
         pairs.append((code, ideal))
+        results.append((vin, code))
         lowest, margin = extremes(table, *cycle_window(table, 0.5 * vdd))
         lows.append(lowest)
         margins.append(margin)
@@ -35,6 +36,7 @@ def main(folder, prefix="static", inputs=INPUTS):
     print(f"code_error_lsb = {code_error(pairs)}")
     print(f"top_low_mv = {min(lows) * 1e3:.4f}")
     print(f"top_high_mv = {min(margins) * 1e3:.4f}")
+    return results
 
 
 if __name__ == "__main__":

@@ -38,11 +38,15 @@ def residue_error(table, code, threshold):
         when = edge - BEFORE_EDGE
         return value_at(times, top_p, when) - value_at(times, top_n, when)
 
-    step = abs(difference(tenth) - difference(ninth))
-    if step <= 0:
+    return plate_error(difference(ninth), difference(tenth), code, vin, vref)
+
+
+def plate_error(ninth, tenth, code, vin, vref):
+    """Transfer error in LSB from the plate differences at the last two decisions."""
+    step = abs(tenth - ninth)
+    if not step > 0:
         raise WaveError("the lsb unit did not move between the last two decisions")
-    residue = difference(tenth) / step
-    return residue + 2 * (code >> 1) + 1 - FULL * vin / vref
+    return tenth / step + 2 * (code >> 1) + 1 - FULL * vin / vref
 
 
 def convert_table(path, threshold=None):

@@ -116,7 +116,8 @@ module adc_analog #(
     real vcm_thevenin = 0.5;
     real vcm_resistance = 50e3;
     real vcm_cap = 20.25e-12;
-    real boot_n_charge = 50e-15;
+    real boot_n_close = 25e-15;
+    real boot_n_open = 25e-15;
     real offset = 0.0;
     real noise = 200e-6;
     real decision_1mv = 4e-9;
@@ -163,6 +164,7 @@ module adc_analog #(
     real top_p;
     real top_n;
     real vcm_sampled;
+    real decided [0:1];
 
     // level of a driver from vref: a low data line puts its bottom at vref
     function real level(input integer element);
@@ -450,13 +452,15 @@ module adc_analog #(
             if (top_on[side] && !switch_on[side]) begin
                 closed_at[side] = now;
                 if (side == 1)
-                    vcm = vcm - boot_n_charge / vcm_cap;
+                    vcm = vcm - boot_n_close / vcm_cap;
             end
             if (!top_on[side] && switch_on[side]) begin
                 charge[side] = charge[side] + noise_scale * gauss()
                     * $sqrt(BOLTZMANN * temperature * base_cap[side]);
-                if (side == 1)
+                if (side == 1) begin
                     vcm_sampled = vcm;
+                    vcm = vcm - boot_n_open / vcm_cap;
+                end
             end
             switch_on[side] = top_on[side];
         end
@@ -507,7 +511,8 @@ module adc_analog #(
             "vcm_thevenin": vcm_thevenin = value;
             "vcm_resistance": vcm_resistance = value;
             "vcm_cap": vcm_cap = value;
-            "boot_n_charge": boot_n_charge = value;
+            "boot_n_close": boot_n_close = value;
+            "boot_n_open": boot_n_open = value;
             "offset": offset = value;
             "noise": noise = value;
             "decision_1mv": decision_1mv = value;
@@ -665,7 +670,9 @@ module adc_analog #(
     always @(posedge comp_clk)
         if (ready) begin
             advance($realtime * 1e-9);
-            difference = top[0] - top[1] - offset + noise_scale * noise * gauss();
+            decided[0] = decided[1];
+            decided[1] = top[0] - top[1];
+            difference = decided[1] - offset + noise_scale * noise * gauss();
             decision = decision_1mv - decision_slope * $ln(((difference < 0.0 ? -difference : difference) + 1e-18) / 1e-3);
             if (decision < decision_floor)
                 decision = decision_floor;

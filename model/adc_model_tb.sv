@@ -93,12 +93,12 @@ module adc_model_tb;
         end
     end
 
-    // a step comes in the hold of the first conversion, 200 ns after its sampling instant
+    // a step comes in the hold of the first conversion, a cycle after its sampling instant
     always @(negedge dut.track_p)
         if (rst_n === 1'b1) begin
             falls = falls + 1;
             if (stepping && falls == 2)
-                step_time = $realtime + 200.0;
+                step_time = $realtime + PERIOD;
         end
 
     // a result loads on the clock edge that ends cycle 13
@@ -109,7 +109,8 @@ module adc_model_tb;
             if (cycles > 0 && found > skip && valid !== 1'b1)
                 $fatal(1, "adc_model_tb: result %0d is recorded with valid low", found);
             if (cycles == 0 || found > skip) begin
-                $fwrite(out, "result %0d %0d %0d %.9f\n", found, data, valid, dut.analog.vcm_sampled);
+                $fwrite(out, "result %0d %0d %0d %.9f %.9e %.9e\n", found, data, valid, dut.analog.vcm_sampled,
+                        dut.analog.decided[0], dut.analog.decided[1]);
                 recorded = recorded + 1;
             end
             if (found == wanted) begin

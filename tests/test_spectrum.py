@@ -90,8 +90,8 @@ def test_record_read_back(tmp_path):
     codes = np.floor(tone()[0] * 1023).astype(int)
     path = write(tmp_path / "record.txt", codes, extra="top_low 0.0123\ntop_high 0.98\n")
     read, extras = read_record(path, POINTS)
-    assert [code for code, _ in read] == list(codes)
-    assert all(valid == 1 for _, valid in read)
+    assert [row[0] for row in read] == list(codes)
+    assert all(row[1] == 1 and row[2] == 0.5 for row in read)
     assert extras == {"top_low": 0.0123, "top_high": 0.98}
 
 
