@@ -1,11 +1,13 @@
 * vcm_ref: vref/2 for the n-side top plate
 .subckt vcm_ref vref vcm vss
 
-* divider, 5 uA from vref; rhigh for area, the halves are identical so the ratio holds
-Xtop vref vcm vss rhigh w=1u l=74u
-Xbot vcm vss vss rhigh w=1u l=74u
+* divider, 10 uA from vref, so that vcm recovers from an input step in about half the
+* conversions that 5 uA took and the switch charge of each cycle pulls it half as far;
+* rhigh for area, the halves are identical so the ratio holds
+Xtop vref vcm vss rhigh w=1u l=37u
+Xbot vcm vss vss rhigh w=1u l=37u
 
-* decoupling, about 20 pF so that one n-side sample moves vcm little (tau near 1.3 us)
+* decoupling, about 20 pF so that one n-side sample moves vcm little (tau near 0.65 us)
 Xcd1 vcm vss cap_cmim w=60u l=75u
 Xcd2 vcm vss cap_cmim w=60u l=75u
 Xcd3 vcm vss cap_cmim w=60u l=75u
