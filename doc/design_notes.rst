@@ -207,3 +207,15 @@ by one TopMetal2 row, split MSB edge columns and the balance units in the ring c
 to 0.26 LSB. The TopMetal2 rows of both arrays side by side at the axis coupled top_p to top_n
 by 13.6 fF; one row off the axis gives 5.2 fF. Magic exits 0 after a script error, so the
 build reads its log.
+
+vcm divider current
+-------------------
+
+With the divider at 5 uA (Thevenin resistance near 50 kOhm), vcm recovered from an input step
+by only about half in each conversion, and the switch and bootstrap charge of each cycle held
+it 2.6 mV low in continuous conversion at 749.512 mV, so the continuous row read 2 LSB at
+typical. After a long reset with a late input change the first valid result, the eighth, was
+924 for 921 (``make long-reset``, extracted array), 3 LSB high. The divider now draws 10 uA,
+which halves both the recovery time constant and the drift for 5 uW more from vref, and the
+continuous row reads 1 LSB at typical (``signoff sim signoff/adc.toml continuous --corner
+typical``).
