@@ -212,10 +212,12 @@ vcm divider current
 -------------------
 
 With the divider at 5 uA (Thevenin resistance near 50 kOhm), vcm recovered from an input step
-by only about half in each conversion, and the switch and bootstrap charge of each cycle held
-it 2.6 mV low in continuous conversion at 749.512 mV, so the continuous row read 2 LSB at
-typical. After a long reset with a late input change the first valid result, the eighth, was
-924 for 921 (``make long-reset``, extracted array), 3 LSB high. The divider now draws 10 uA,
-which halves both the recovery time constant and the drift for 5 uW more from vref, and the
-continuous row reads 1 LSB at typical (``signoff sim signoff/adc.toml continuous --corner
-typical``).
+by only about half in each conversion. After a long reset with a late input change the first
+valid result, the eighth, was 924 for 921 (``make long-reset``, extracted array), 3 LSB high,
+with vcm still 3 mV low. The divider now draws 10 uA, which halves the recovery time constant
+for 5 uW more from vref. In six conversions in a row (``make continuous``, typical) vcm now
+sits 1.2 mV below VREF/2 at 0 V input instead of 2.7 mV, but at 749.512 mV it still falls by
+2.7 mV and the code still settles at 769 for 767. That part of the drift is charge shared with
+vcm in each cycle, which the divider's resistance does not set, and it stays on the pending
+list. The continuous row, three conversions, reads 1 LSB at typical (``signoff sim
+signoff/adc.toml continuous --corner typical``).
