@@ -217,7 +217,7 @@ valid result, the eighth, was 924 for 921 (``make long-reset``, extracted array)
 with vcm still 3 mV low. The divider now draws 10 uA, which halves the recovery time constant
 for 5 uW more from vref. In six conversions in a row (``make continuous``, typical) vcm now
 sits 1.2 mV below VREF/2 at 0 V input instead of 2.7 mV, but at 749.512 mV it still falls by
-2.7 mV and the code still settles at 769 for 767. That part of the drift is charge shared with
-vcm in each cycle, which the divider's resistance does not set, and it stays on the pending
-list. The continuous row, three conversions, reads 1 LSB at typical (``signoff sim
+2.7 mV and the code still settles at 769 for 767. That part of the drift did not move with
+the divider's resistance, so it is not a mean current through the divider, and it stays on
+the pending list. The continuous row, three conversions, reads 1 LSB at typical (``signoff sim
 signoff/adc.toml continuous --corner typical``).
