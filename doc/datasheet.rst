@@ -102,13 +102,9 @@ starts. No driver is enabled in priming; the lifts step with the opening of the 
 as at a sampling instant. The first seven results load data with valid low. During a long reset the boost
 capacitors leak and the switches can no longer follow the input, so an input change late in
 the reset reaches the arrays only after the release, and the N array then kicks vcm as after an
-input step. By the estimate of tau below, seven conversions bring vcm back within 1 LSB
-after a full-scale change; the run below shows the recovery after a long reset.
+input step.
 
-The run below was made on the converter before the changes of the k = 0 window, the bootstrap
-rates and the comparator's input switches, on the schematic array; it has not been repeated.
-
-.. list-table:: Release after a long reset (``make long-reset``, typical, 1.08 V, schematic, first design)
+.. list-table:: Release after a long reset (``make long-reset``, typical, 1.08 V, extracted array)
    :header-rows: 1
 
    * - Conversion
@@ -116,58 +112,57 @@ rates and the comparator's input switches, on the schematic array; it has not be
      - Code
      - valid
    * - 1
-     - 336.824
-     - 1008
+     - 398.224
+     - 975
      - 0
    * - 2
-     - 411.792
-     - 968
+     - 463.719
+     - 940
      - 0
    * - 3
-     - 452.020
-     - 947
+     - 485.917
+     - 928
      - 0
    * - 4
-     - 473.604
-     - 935
-     - 0
-   * - 5
-     - 485.184
-     - 929
-     - 0
-   * - 6
-     - 491.397
-     - 926
-     - 0
-   * - 7
-     - 494.730
+     - 493.340
      - 924
      - 0
-   * - 8
-     - 496.519
+   * - 5
+     - 495.922
      - 923
+     - 0
+   * - 6
+     - 496.785
+     - 922
+     - 0
+   * - 7
+     - 497.077
+     - 922
+     - 0
+   * - 8
+     - 497.176
+     - 922
      - 1
    * - 9
-     - 497.479
-     - 923
+     - 497.210
+     - 922
      - 1
 
 The run starts from the state that a reset of about a second leaves: the boost capacitors have
 leaked until every switch gate sits at vdd, and both arrays still hold 0.95 V, while vin is
 already 0.90 V (ideal code 921). A second of reset cannot itself be simulated, so this starting
-state is an assumption of the run. The first result, 87 LSB high, and the next six load with
-valid low; the first valid result is 923, 2 LSB above the ideal code, of which about 1 LSB is
-the static transfer error near this input (+1 LSB at 749.5 mV and +2 LSB at 996.6 mV in the
-static run) and about 1 LSB the 2 mV by which vcm is still low. The run took about 27 min on one
-thread.
+state is an assumption of the run. The first result, 54 LSB high, and the next six load with
+valid low, and the first valid result, the eighth, is 922, 1 LSB above the ideal code. The run
+took about 27 min on one thread. With the earlier 5 uA divider the eighth result was 924, 3 LSB
+high (design notes, vcm divider current).
 
 Reference and vcm
 -----------------
 
-vcm is a kit poly divider from vref (about 5 uA, Thevenin resistance near 50 kOhm) with 20 pF
+vcm is a kit poly divider from vref (about 10 uA, Thevenin resistance near 25 kOhm) with 20 pF
 of MIM decoupling. While tracking, the N top plate takes C_N (VIN_prev - VIN) from vcm, about
 1.5 pC for a quarter-scale step, so vcm recovers from an input step with tau = R_th (C_d + C_N),
-near 1.3 us. With a constant input only the switch and bootstrap charge of each cycle reaches
+near 0.7 us. With a constant input only the switch and bootstrap charge of each cycle reaches
 vcm.
 
 .. list-table:: Six conversions in a row (``make continuous``, typical, 1.08 V, extracted array)
@@ -179,41 +174,41 @@ vcm.
      - vcm at sampling, 749.512 mV (mV)
      - Code
    * - 1
-     - 497.204
+     - 497.935
      - 0
-     - 497.724
-     - 768
+     - 498.353
+     - 767
    * - 2
-     - 496.737
+     - 498.028
      - 0
-     - 496.253
+     - 497.091
      - 768
    * - 3
-     - 497.045
+     - 498.558
      - 0
-     - 495.701
-     - 769
+     - 496.160
+     - 768
    * - 4
-     - 497.212
+     - 498.736
      - 0
-     - 495.405
+     - 495.839
      - 769
    * - 5
-     - 497.302
+     - 498.795
      - 0
-     - 495.246
+     - 495.731
      - 769
    * - 6
-     - 497.350
+     - 498.814
      - 0
-     - 495.160
+     - 495.694
      - 769
 
-At 0 V vcm settles about 2.7 mV below VREF/2. At 749.512 mV it falls by 2.6 mV over six
-conversions, mostly through the charge that the N top switch, bootstrap_n and the comparator's
-input switches move in each cycle, and the code settles 2 LSB above the ideal 767, at the
-limit of the static row. The single conversion of the static bench samples with vcm at its
-first value, so it does not see that drift; the continuous row (three conversions) does.
+At 0 V vcm settles about 1.2 mV below VREF/2. At 749.512 mV it falls by 2.7 mV over six
+conversions and the code settles 2 LSB above the ideal 767, at the limit of the static row.
+Doubling the divider's current from 5 uA did not move this drift, so the divider's resistance
+does not set it, and it stands on the pending list. The single conversion of the static bench samples with vcm at its first value,
+so it does not see that drift; the continuous row (three conversions) sees part of it.
 
 Transfer
 --------
@@ -304,30 +299,31 @@ first conversion, so the second conversion is the first of the new input.
      - 7
      - 8
    * - 0 to 1.0 V, code error (LSB)
-     - -113
-     - -60
-     - -31
-     - -16
-     - -8
-     - -4
+     - -105
+     - -34
+     - -11
+     - -3
      - -1
      - 0
+     - 0
+     - 0
    * - 1.0 to 0 V, code error (LSB)
-     - +113
-     - +60
-     - +32
-     - +17
-     - +9
-     - +4
+     - +103
+     - +33
+     - +10
      - +2
-     - +1
+     - 0
+     - 0
+     - 0
+     - 0
 
-Codes come within 1 LSB from the seventh conversion after a rising step and the eighth after
-a falling one; valid stays low for the first seven results after reset for the same reason.
-The same run finds no device above 1.48 V, and ``make overstress`` (fast, -20 C) finds 1.60 V
+Codes come within 1 LSB from the fifth conversion after a step either way; valid stays low
+for the first seven results after reset for the same reason. With the earlier 5 uA divider the
+same run took seven and eight conversions, and the first was 113 LSB off. The same run finds no
+device above 1.47 V, and ``make overstress`` (fast, -20 C) finds 1.60 V
 at 1.32 V and 1.45 V at 1.08 V, on every switch, bootstrap device and comparator input device.
 Two cases of these runs are open. The floating top_p returns at k = 0 up to 42 mV above vdd
-after a step at 1.08 V (38 mV at typical), because the P pull-ups drag the other halves of the
+after a step at 1.08 V (39.8 mV at typical), because the P pull-ups drag the other halves of the
 shared plate upward; this lies outside the window of the static rows. And a full-scale fall
 with a 1 ns edge while top_p tracks put 1.76 V on the P top switch at fast, -20 C, 1.32 V in a
 first placement of the step, since the resistor-fed gate follows vin down with a delay; an
