@@ -337,7 +337,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 ``make crossings`` (configuration crossings/adc.toml, outside CI), on the extracted array and
 the schematics of the other blocks.
 
-.. list-table:: Crossing runs (``make crossings``, 2026-12-25)
+.. list-table:: Crossing runs (``make crossings``, 2026-12-25; bootstrap and rails rerun with the 10 uA divider)
    :header-rows: 1
 
    * - Crossing
@@ -352,36 +352,36 @@ the schematics of the other blocks.
      - 204.7 uV
      - 0.258 LSB
      - 1.598 V
-     - 0.135 LSB
-     - -16.9 mV (top_n at k = 4, 1.0 V input)
+     - 0.194 LSB
+     - -16.5 mV (top_n at k = 4, 1.0 V input)
    * - fast, 85 C, 1.08 V
      - 1.93 ns
      - 222.2 uV
      - 0.267 LSB
-     - 1.441 V
-     - 0.017 LSB
+     - 1.442 V
+     - 0.033 LSB
      - -1.85 mV
    * - fast, -20 C, 1.32 V
      - 2.15 ns
      - 142.7 uV
      - 0.267 LSB
-     - 1.500 V
-     - 0.001 LSB
-     - -2.09 mV
+     - 1.507 V
+     - 0.005 LSB
+     - -2.08 mV
    * - ff, res and cap wcs, 27 C
      - 1.97 ns
      - 229.9 uV
      - 0.259 LSB
-     - 1.517 V
-     - 0.018 LSB
-     - -1.82 mV
+     - 1.514 V
+     - 0.029 LSB
+     - -1.83 mV
    * - ss, res and cap bcs, 27 C
      - 4.24 ns
      - 229.5 uV
      - 0.267 LSB
-     - 1.564 V
-     - 0.032 LSB
-     - -11.9 mV
+     - 1.565 V
+     - 0.054 LSB
+     - -10.9 mV
 
 Every comparator, DNL and bootstrap row holds at every crossing. The rails bench misses its
 row at every crossing by the dip of top_p at 0 V input described under Performance, and at
