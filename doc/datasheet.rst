@@ -330,6 +330,62 @@ first placement of the step, since the resistor-fed gate follows vin down with a
 input that falls faster than the gate's time constant of a few ns during tracking is outside
 the rated use.
 
+Inputs beyond the range
+-----------------------
+
+An input below 0 V converts to code 0 and one above VREF to code 1023. ``make beyond`` runs
+the whole converter (logic co-simulated, typical, 1.08 V, extracted array) with -0.1 V and with
+1.1 V for one conversion from the operating point, then steps the input to the nearest static
+input inside the range and converts eight more times.
+
+.. list-table:: Inputs beyond the range (``make beyond``, typical, 1.08 V, extracted array)
+   :header-rows: 1
+
+   * - Conversion
+     - Input (mV)
+     - Code
+     - Input (mV)
+     - Code
+   * - 1
+     - -100.000
+     - 0
+     - 1100.000
+     - 1023
+   * - 2
+     - 3.418
+     - 0
+     - 996.582
+     - 1023
+   * - 3
+     - 3.418
+     - 0
+     - 996.582
+     - 1023
+   * - 4
+     - 3.418
+     - 1
+     - 996.582
+     - 1022
+   * - 5
+     - 3.418
+     - 1
+     - 996.582
+     - 1021
+   * - 6 to 9
+     - 3.418
+     - 2
+     - 996.582
+     - 1020
+
+The ideal codes of the two inputs inside the range are 3 and 1020. The conversions after the
+return are those of any input step of about 100 mV. The N array moves vcm with the input by
+about a fifth of the step (20.4 mV up after the rise to 3.418 mV, 20.3 mV down after the fall
+to 996.582 mV) and vcm recovers by about two thirds in each conversion, so the codes stay at
+0 and 1023 for two conversions after the return and come within 1 LSB at the fifth and the
+fourth. Over the run the top plates follow the input beyond the
+rails, to -100.8 mV and to 126 mV above vdd, and no switch, bootstrap or comparator input
+device sees more than 1.57 V between any two of gate, source and drain.
+
 Crossings
 ---------
 
@@ -407,6 +463,99 @@ drivers stay a schematic leaf. ``signoff run signoff/cdac.toml`` finds no DRC er
 LVS match, and layout/rules.py finds no LU.b or wide-line spacing violation. The extracted cell
 adds 4.0 units of fixed capacitance to each top plate at typical (3.7 at slow, 4.4 at fast),
 against 5.3 units left of the plan's 10-unit budget by the comparator.
+
+Routed logic
+------------
+
+.. figure:: plots/logic_layout.png
+
+   sar_logic routed by the kit's stock OpenROAD flow (``make flow``, plotted by
+   doc/plots/logic_layout.py).
+
+``make flow`` runs the stock OpenROAD flow of the kit on rtl/sar_logic.sv (flow/config.mk,
+flow/sar_logic.sdc) and then times the routed design with OpenSTA at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners of the kit, one corner a session, with parasitics
+extracted from the routing and a 5 % derate on every delay. The flow repairs at both corners.
+
+.. list-table:: Routed logic (flow bench, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack, slow and fast
+     - 3.253 ns (slow)
+   * - worst hold slack, slow and fast
+     - 0.124 ns (slow, removal of rst_n)
+   * - violations after detailed routing
+     - 0
+   * - cell area
+     - 5902 um2, about 367 cells
+   * - die
+     - 137.2 x 137.2 um
+   * - power at 14 MHz, typical Liberty (1.2 V, 25 C)
+     - 127 uW, an OpenSTA estimate
+
+The clock is 71.4 ns on clk. rst_n is taken to come from a rising-edge flop elsewhere on the
+chip, with its release timed as recovery and removal at every flop, the negative-edge ones
+too. comp is taken to arrive 20 ns after the falling edge of clk (comp_clk insertion, the
+comparator's 15 ns decision limit and wire). Every output must reach the edge of the macro
+within 5 ns of the edge that launches it. Nothing is cut. Two timing exceptions stand in the
+SDC. The track_bottom latch gets a generated clock of drive's shape on its enable, so it is
+timed as a latch, and its output check is moved by a multicycle of 4 to the rising edge of
+cycle 4, when the bottom switches must be open, because the latch's output never changes at
+its opening edge. The clock gates get their gating checks.
+
+The power figure is OpenSTA's, from the switching activity of an RTL run of 20 conversions with
+random decisions. It is far above the 28.8 uW that the whole bench draws from vddd on
+transistors, partly because OpenSTA adds each flip-flop clock pin's unconditional internal
+power to its conditional groups in the kit's Liberty, which doubles the flip-flop clock power.
+The transistor figure is the one that counts against the power row. The stock flow maps the
+set flip-flops of dp and dn as reset flip-flops with an output inverter and adds port buffers,
+so in the routed logic these lines come from a gate after their flip-flop.
+
+Changes from the published design
+---------------------------------
+
+The converter keeps the dual sampling of "Design of a 12b SAR ADC for DMPPT Control in a
+Photovoltaic System" (section 3): the upper array samples on its top plate, the lower array on
+its bottom plates, and the MSB is decided from the sampled difference without a capacitor. The
+published design is a 12-bit converter in 0.35 um BCD at 3.3 V and 1.25 MS/s (section 4,
+Table 1). The changes below follow from the process and the application.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published design
+     - capdualsar
+     - Reason
+   * - Supply
+     - 3.3 V
+     - 1.08 to 1.32 V
+     - sg13_lv devices allow 1.65 V across any terminal pair, so the converter runs from the
+       core supply, and every plate must stay between the rails with no headroom to spare.
+   * - Resolution
+     - 12 bits, from a 10-bit array with VCM-based switching of the LSB
+     - 10 bits, 512 units a side
+     - The VCM-based LSB switching is left for later work on the same array. Without it the
+       10-bit array gives 10 bits, which meets the 55 dB SNDR of the tracker.
+   * - Input range and reference
+     - 0 to 3.3 V, against the supply
+     - 0 to 1.0 V, against a 1.0 V reference from the board
+     - The divided panel voltage is brought into a range that the low-voltage devices can
+       sample, with 80 mV left below vdd at 1.08 V.
+   * - Sampling switch
+     - not described in the text
+     - bootstrapped NMOS, three instances
+     - At 1.08 V a plain NMOS with its gate at vdd has too little overdrive near 1.0 V input,
+       and the N top switch passes vcm with 0.58 V of gate drive at slow, -20 C. Each bootstrap
+       holds its gate at its source plus vdd, with a rise rate set for the line that it closes
+       (design-review cases R4, R6, R12 and R14).
+   * - Rate and clock
+     - 1.25 MS/s
+     - 1 MS/s, fourteen cycles of 14 MHz
+     - Two cycles of tracking, ten decisions and the return of the lines fit the tracker's
+       clock.
 
 Performance
 -----------
