@@ -157,7 +157,8 @@ def comparator_input_deck():
 WINDOW_NS = 300.0
 OPEN_NS = 100.0
 TEST_OHMS = 100e3
-TEST_VOLTS = 0.1
+TEST_VOLTS = 0.01
+GATES = ("gate_p", "gate_n", "gate_bottom")
 
 
 def bootstraps():
@@ -175,16 +176,15 @@ def bootstraps():
 
 def switch_deck():
     """The three bootstraps as sized in adc_core on the cdac's switches, one window a level:
-    open for 100 ns, then closed for 200 ns with every switched line drawing a small test
-    current, which gives each switch's resistance at the end of the window."""
+    open for 100 ns, then closed for 200 ns. Each gate's level at the end of the window is
+    the one that its switch holds at the sampling instant."""
     boots = bootstraps()
-    period = WINDOW_NS * 1e-9
     steps = []
     for index, level in enumerate(LEVELS):
         start = index * WINDOW_NS
         steps += [f"{start:g}n {level:g}", f"{start + WINDOW_NS - 1:g}n {level:g}"]
     stair = " ".join(steps)
-    lines = ["sampling switch resistance against the input level", includes(stdcells=True), SUPPLIES,
+    lines = ["sampling switch gates against the input level", includes(stdcells=True), SUPPLIES,
              "* input and vcm step through the levels while the switches are open",
              f"Vvin vin_source 0 pwl({stair})", f"Rvin vin_source vin {SOURCE_OHMS:g}",
              f"Vvcm vcm 0 pwl({stair})",
@@ -201,7 +201,7 @@ def switch_deck():
     ports = {port: port for port in CDAC_PORTS}
     ports["vss"] = "0"
     lines.append("Xdac " + " ".join(ports[port] for port in CDAC_PORTS) + " cdac")
-    lines.append("* driven bottoms at ground, a test current on every switched line")
+    lines.append("* driven bottoms at ground, the switched lines bled toward the level")
     for port in BOTTOMS:
         if port in SAMPLED:
             lines.append(f"Rtest_{port} {port} test_{port} {TEST_OHMS:g}")
@@ -217,13 +217,9 @@ def switch_deck():
     for index, level in enumerate(LEVELS):
         end = (index + 1) * WINDOW_NS - 10
         edge = index * WINDOW_NS + OPEN_NS + 0.5
-        for port in ["top_p", "top_n"] + SAMPLED:
-            source = "vcm" if port == "top_n" else "vin"
-            control += [f"meas tran v_{port} find v({port}) at={end:g}n",
-                        f"meas tran s_{port} find v({source}) at={end:g}n",
-                        f"meas tran t_{port} find v(test_{port}) at={end:g}n",
-                        f"let r = (v_{port} - s_{port}) / ((t_{port} - v_{port}) / {TEST_OHMS:g})",
-                        f'echo "ron_{port}_{index} = $&r"']
+        for gate in GATES:
+            control += [f"meas tran level_{gate} find v({gate}) at={end:g}n",
+                        f'echo "{gate}_{index} = $&level_{gate}"']
         # the charge that bootstrap_n takes from vcm while its switch closes and tracks, and
         # from its opening to the next closing
         closing = index * WINDOW_NS + OPEN_NS - 1
@@ -235,6 +231,36 @@ def switch_deck():
                         f'echo "boot_n_open_{index} = $&q_open"']
     control += ["set wr_singlescale", "set wr_vecnames", "wrdata switches_gates.txt v(gate_p) v(gate_n) v(gate_bottom)",
                 ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def ron_deck(gates):
+    """Each switch of the cdac on its own at the gate level that its bootstrap reached for
+    each input level, with a small test current; an operating point a level."""
+    lines = ["sampling switch resistance against the input level", includes(), "",
+             f"Vvin vin_source 0 0", f"Rvin vin_source vin {SOURCE_OHMS:g}", "Vvcm vcm 0 0"]
+    lines += [f"V{gate} {gate} 0 0" for gate in GATES]
+    ports = {port: port for port in CDAC_PORTS}
+    ports["vss"] = "0"
+    lines.append("Xdac " + " ".join(ports[port] for port in CDAC_PORTS) + " cdac")
+    for port in BOTTOMS:
+        if port not in SAMPLED:
+            lines.append(f"Vhold_{port} {port} 0 0")
+    for port in ["top_p", "top_n"] + SAMPLED:
+        lines += [f"Rtest_{port} {port} test_{port} {TEST_OHMS:g}", f"Vtest_{port} test_{port} 0 0"]
+
+    control = [".control", "set num_threads=1", "option numdgt=12"]
+    for index, level in enumerate(LEVELS):
+        control += [f"alter vvin dc = {level:g}", f"alter vvcm dc = {level:g}"]
+        control += [f"alter v{gate} dc = {gates[gate][index]:.9g}" for gate in GATES]
+        control += [f"alter vtest_{port} dc = {level + TEST_VOLTS:g}" for port in ["top_p", "top_n"] + SAMPLED]
+        control.append("op")
+        for port in ["top_p", "top_n"] + SAMPLED:
+            source = "vcm" if port == "top_n" else "vin"
+            control += [f"let r = (v({port}) - v({source})) / ((v(test_{port}) - v({port})) / {TEST_OHMS:g})",
+                        f'echo "ron_{port}_{index} = $&r"']
+        control.append("destroy all")
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -344,6 +370,19 @@ def need(found, name, deck):
     return found[name]
 
 
+# Past about a gigaohm the test current is below the operating point's gmin, and the figure
+# is noise of either sign; such a switch is taken as open at that value.
+OPEN_OHMS = 1e9
+
+
+def resistance(value, key):
+    if abs(value) >= OPEN_OHMS:
+        return OPEN_OHMS
+    if value <= 0:
+        raise ParameterError(f"{key[0]} {key[1]}: a switch resistance of {value:.4g} ohm")
+    return value
+
+
 def decision_fit(times):
     """Decision time at 1 mV, its growth for each factor e less overdrive (from 1 and
     10 mV), and the floor that a large overdrive reaches."""
@@ -363,6 +402,9 @@ def measure(folder):
     decks += [("noise", comparator_deck("comparator_noise.sp", "comparator noise")), ("vcm", vcm_deck())]
     outputs = simulate(folder, decks)
     found = {name: figures(output, name) for name, output in outputs.items()}
+    gates = {gate: [need(found["switches"], f"{gate}_{index}", "switches") for index in range(len(LEVELS))]
+             for gate in GATES}
+    found["ron"] = figures(simulate(folder, [("ron", ron_deck(gates))])["ron"], "ron")
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
@@ -392,27 +434,26 @@ def measure(folder):
         values[("cg_volt", index)] = level
         values[("cg_cap", index)] = switched[index]
 
-    switches = found["switches"]
+    switches = found["ron"]
     values[("ron_points", 0)] = len(LEVELS)
     for index, level in enumerate(LEVELS):
         values[("ron_volt", index)] = level
-        values[("ron_top_p", index)] = need(switches, f"ron_top_p_{index}", "switches")
-        values[("ron_top_n", index)] = need(switches, f"ron_top_n_{index}", "switches")
+        values[("ron_top_p", index)] = need(switches, f"ron_top_p_{index}", "ron")
+        values[("ron_top_n", index)] = need(switches, f"ron_top_n_{index}", "ron")
         for line in P_SAMPLED:
-            values[("ron_bottom_p", line * 16 + index)] = need(switches, f"ron_bp{line}_{index}", "switches")
-        values[("ron_bottom_p_balance", index)] = need(switches, f"ron_bpbalance_{index}", "switches")
+            values[("ron_bottom_p", line * 16 + index)] = need(switches, f"ron_bp{line}_{index}", "ron")
+        values[("ron_bottom_p_balance", index)] = need(switches, f"ron_bpbalance_{index}", "ron")
         for line in range(LINES):
-            values[("ron_bottom_n", line * 16 + index)] = need(switches, f"ron_bn{line}_{index}", "switches")
-    resistances = [value for (name, _), value in values.items() if name.startswith("ron_") and name != "ron_points"
-                   and not name.startswith("ron_volt")]
-    if min(resistances) <= 0:
-        raise ParameterError(f"a switch resistance of {min(resistances):.4g} ohm")
+            values[("ron_bottom_n", line * 16 + index)] = need(switches, f"ron_bn{line}_{index}", "ron")
+    for key, value in list(values.items()):
+        if key[0].startswith(("ron_top", "ron_bottom")):
+            values[key] = resistance(value, key)
     nearest = min(range(len(LEVELS)), key=lambda index: abs(LEVELS[index] - 0.5 * vref))
     gates = read_columns(folder / "switches_gates.txt")
     for gate, name in (("gate_p", "rise_top_p"), ("gate_n", "rise_top_n"), ("gate_bottom", "rise_bottom")):
         values[(name, 0)] = rise_time(gates, gate, nearest)
-    values[("boot_n_close", 0)] = -need(switches, f"boot_n_close_{nearest}", "switches")
-    values[("boot_n_open", 0)] = -need(switches, f"boot_n_open_{nearest}", "switches")
+    values[("boot_n_close", 0)] = -need(found["switches"], f"boot_n_close_{nearest}", "switches")
+    values[("boot_n_open", 0)] = -need(found["switches"], f"boot_n_open_{nearest}", "switches")
     if values[("boot_n_close", 0)] + values[("boot_n_open", 0)] <= 0:
         raise ParameterError("bootstrap_n gives charge to vcm over a cycle")
 
