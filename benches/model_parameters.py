@@ -159,6 +159,7 @@ OPEN_NS = 100.0
 TEST_OHMS = 100e3
 TEST_VOLTS = 0.01
 GATES = ("gate_p", "gate_n", "gate_bottom")
+BOTTOM_LATER_NS = 36.0
 
 
 def bootstraps():
@@ -179,47 +180,57 @@ def switch_deck():
     open for 100 ns, then closed for 200 ns. Each gate's level at the end of the window is
     the one that its switch holds at the sampling instant."""
     boots = bootstraps()
-    steps = []
+    # each level starts once the bottom switches of the window before have opened
+    shift = BOTTOM_LATER_NS + 5
+    steps = ["0n 0"]
     for index, level in enumerate(LEVELS):
-        start = index * WINDOW_NS
+        start = index * WINDOW_NS + shift
         steps += [f"{start:g}n {level:g}", f"{start + WINDOW_NS - 1:g}n {level:g}"]
     stair = " ".join(steps)
     lines = ["sampling switch gates against the input level", includes(stdcells=True), SUPPLIES,
-             "* input and vcm step through the levels while the switches are open",
+             "* input and vcm step through the levels while every switch is open",
              f"Vvin vin_source 0 pwl({stair})", f"Rvin vin_source vin {SOURCE_OHMS:g}",
              f"Vvcm vcm 0 pwl({stair})",
              "* bootstrap_n takes its charge from a source of its own, so it can be measured",
              f"Vvcm_boot vcm_boot 0 pwl({stair})",
+             "* the bottom switches open half a cycle after the top switches, as in a conversion",
              f"Vsample sample_source 0 pulse(0 {{vdd}} {OPEN_NS:g}n 1n 1n {WINDOW_NS - OPEN_NS - 2:g}n {WINDOW_NS:g}n)",
-             "Rsample sample_source sample 50", ""]
+             "Rsample sample_source sample 50",
+             f"Vsample_bottom sample_bottom_source 0 pulse(0 {{vdd}} {OPEN_NS:g}n 1n 1n "
+             f"{WINDOW_NS - OPEN_NS - 2 + BOTTOM_LATER_NS:g}n {WINDOW_NS:g}n)",
+             "Rsample_bottom sample_bottom_source sample_bottom 50", ""]
     for name, fields in boots.items():
         source = "vcm_boot" if name == "xboot_n" else "vin"
-        gate = fields[3]
-        lines.append(" ".join([fields[0], source, "sample", gate, "vdd", "0"] + fields[6:]))
+        sample = "sample_bottom" if name == "xboot_bottom" else "sample"
+        lines.append(" ".join([fields[0], source, sample, fields[3], "vdd", "0"] + fields[6:]))
     lines += ["Xw_gate_p gate_p 0 cparasitic c=3f", "Xw_gate_n gate_n 0 cparasitic c=3f",
               "Xw_gate_bottom gate_bottom 0 cparasitic c=10f", ""]
     ports = {port: port for port in CDAC_PORTS}
     ports["vss"] = "0"
     lines.append("Xdac " + " ".join(ports[port] for port in CDAC_PORTS) + " cdac")
-    lines.append("* driven bottoms at ground, the switched lines bled toward the level")
+    lines.append("* driven bottoms at ground, the switched lines and plates bled toward the level")
     for port in BOTTOMS:
         if port in SAMPLED:
-            lines.append(f"Rtest_{port} {port} test_{port} {TEST_OHMS:g}")
-            lines.append(f"Vtest_{port} test_{port} 0 pwl({stair_offset(TEST_VOLTS)})")
+            lines.append(f"Rbleed_{port} {port} vin 1g")
         else:
             lines.append(f"Vhold_{port} {port} 0 0")
-    for port in ("top_p", "top_n"):
-        lines.append(f"Rtest_{port} {port} test_{port} {TEST_OHMS:g}")
-        lines.append(f"Vtest_{port} test_{port} 0 pwl({stair_offset(TEST_VOLTS)})")
+    lines += ["Rbleed_top_p top_p vin 1g", "Rbleed_top_n top_n vcm 1g"]
 
     control = [".control", "set num_threads=1", "option numdgt=9",
-               f"tran 0.1n {WINDOW_NS * len(LEVELS):g}n 0 1n"]
+               f"tran 0.1n {WINDOW_NS * len(LEVELS) + BOTTOM_LATER_NS + 10:g}n 0 1n"]
     for index, level in enumerate(LEVELS):
         end = (index + 1) * WINDOW_NS - 10
         edge = index * WINDOW_NS + OPEN_NS + 0.5
         for gate in GATES:
             control += [f"meas tran level_{gate} find v({gate}) at={end:g}n",
                         f'echo "{gate}_{index} = $&level_{gate}"']
+        # each top plate's step as its switch opens, before the bottom switches open
+        opening = (index + 1) * WINDOW_NS - 2
+        for side in "pn":
+            control += [f"meas tran before_{side} find v(top_{side}) at={opening - 1:g}n",
+                        f"meas tran after_{side} find v(top_{side}) at={opening + 0.5 * BOTTOM_LATER_NS:g}n",
+                        f"let step = after_{side} - before_{side}",
+                        f'echo "inject_{side}_{index} = $&step"']
         # the charge that bootstrap_n takes from vcm while its switch closes and tracks, and
         # from its opening to the next closing
         closing = index * WINDOW_NS + OPEN_NS - 1
@@ -279,14 +290,6 @@ def rise_time(table, gate, index):
         if volt >= mark:
             return time - edge
     raise ParameterError(f"{gate} never reaches 90 % of its level")
-
-
-def stair_offset(offset):
-    steps = []
-    for index, level in enumerate(LEVELS):
-        start = index * WINDOW_NS
-        steps += [f"{start:g}n {level + offset:g}", f"{start + WINDOW_NS - 1:g}n {level + offset:g}"]
-    return " ".join(steps)
 
 
 # vcm
@@ -406,10 +409,9 @@ def measure(folder):
              for gate in GATES}
     found["ron"] = figures(simulate(folder, [("ron", ron_deck(gates))])["ron"], "ron")
 
-    vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    values = {("vref", 0): vref, ("vdd", 0): vdd, ("temperature", 0): temperature + 273.15,
+    values = {("vref", 0): vref, ("temperature", 0): temperature + 273.15,
               ("r_source", 0): SOURCE_OHMS}
 
     p_lines, p_lift, p_balance, p_fixed = cdac_side(folder, "p")
@@ -448,6 +450,11 @@ def measure(folder):
     for key, value in list(values.items()):
         if key[0].startswith(("ron_top", "ron_bottom")):
             values[key] = resistance(value, key)
+    # the injected charge of each top switch, on the plate capacitance of the cdac alone
+    for side in "pn":
+        plate = read_columns(folder / f"cdac_{side}.txt")[f"c_top_{side}"][0]
+        for index in range(len(LEVELS)):
+            values[(f"inject_{side}", index)] = need(found["switches"], f"inject_{side}_{index}", "switches") * plate
     nearest = min(range(len(LEVELS)), key=lambda index: abs(LEVELS[index] - 0.5 * vref))
     gates = read_columns(folder / "switches_gates.txt")
     for gate, name in (("gate_p", "rise_top_p"), ("gate_n", "rise_top_n"), ("gate_bottom", "rise_bottom")):
@@ -499,6 +506,9 @@ def summary(values):
         "vcm_cap_pf": values[("vcm_cap", 0)] * 1e12,
         "boot_n_close_fc": values[("boot_n_close", 0)] * 1e15,
         "boot_n_open_fc": values[("boot_n_open", 0)] * 1e15,
+        "inject_p_low_fc": values[("inject_p", 0)] * 1e15,
+        "inject_p_high_fc": values[("inject_p", len(LEVELS) - 1)] * 1e15,
+        "inject_n_mid_fc": values[("inject_n", middle)] * 1e15,
         "offset_mv": values[("offset", 0)] * 1e3,
         "noise_uv": values[("noise", 0)] * 1e6,
         "decision_1mv_ns": values[("decision_1mv", 0)] * 1e9,

@@ -98,7 +98,6 @@ module adc_analog #(
 
     // design values, replaced by the parameter file
     real vref = 1.0;
-    real vdd = 1.08;
     real temperature = 300.15;
     real r_source = 200.0;
     real cap [0:ELEMENTS-1];
@@ -107,6 +106,7 @@ module adc_analog #(
     real ron_top [0:2*POINTS-1];
     real ron_bottom [0:ELEMENTS*POINTS-1];
     integer ron_points = 3;
+    real inject [0:2*POINTS-1];
     real rise_top [0:1];
     real rise_bottom = 30e-9;
     real cg_volt [0:POINTS-1];
@@ -402,8 +402,8 @@ module adc_analog #(
 
     // line events
     task reconcile(input real now);
-        integer element, side, new_mode;
-        real present;
+        integer element, side, new_mode, k;
+        real present, fraction;
         real entering [0:1];
         logic top_on [0:1];
         logic joined;
@@ -455,8 +455,11 @@ module adc_analog #(
                     vcm = vcm - boot_n_close / vcm_cap;
             end
             if (!top_on[side] && switch_on[side]) begin
+                k = segment(side ? vcm : vin_pin);
+                fraction = share(side ? vcm : vin_pin, k);
                 charge[side] = charge[side] + noise_scale * gauss()
-                    * $sqrt(BOLTZMANN * temperature * base_cap[side]);
+                    * $sqrt(BOLTZMANN * temperature * base_cap[side])
+                    + inject[side * POINTS + k] + fraction * (inject[side * POINTS + k + 1] - inject[side * POINTS + k]);
                 if (side == 1) begin
                     vcm_sampled = vcm;
                     vcm = vcm - boot_n_open / vcm_cap;
@@ -483,9 +486,11 @@ module adc_analog #(
 
     // parameter file: one "name index value" a line
     task set_parameter(input reg [8*32-1:0] name, input integer index, input real value);
+        if (index < 0 || index >= (name == "ron_bottom_p" || name == "ron_bottom_n" ? LINES * POINTS
+                                   : name == "cap_p" || name == "cap_n" ? LINES : POINTS))
+            $fatal(1, "adc_model: index %0d of %0s is out of range", index, name);
         case (name)
             "vref": vref = value;
-            "vdd": vdd = value;
             "temperature": temperature = value;
             "r_source": r_source = value;
             "cap_p": cap[index] = value;
@@ -499,6 +504,8 @@ module adc_analog #(
             "ron_volt": ron_volt[index] = value;
             "ron_top_p": ron_top[index] = value;
             "ron_top_n": ron_top[POINTS + index] = value;
+            "inject_p": inject[index] = value;
+            "inject_n": inject[POINTS + index] = value;
             "ron_bottom_p": ron_bottom[index] = value;
             "ron_bottom_p_balance": ron_bottom[P_BALANCE * POINTS + index] = value;
             "ron_bottom_n": ron_bottom[N_FIRST * POINTS + index] = value;
@@ -565,8 +572,11 @@ module adc_analog #(
         ron_top[0] = 700.0;
         ron_top[1] = 900.0;
         ron_top[2] = 1300.0;
-        for (k = 0; k < 3; k++)
+        for (k = 0; k < 3; k++) begin
             ron_top[POINTS + k] = ron_top[1];
+            inject[k] = 0.0;
+            inject[POINTS + k] = 0.0;
+        end
         // bottom switches of 0.5, 0.25 and 0.15 um for 128, 64 and fewer units
         for (element = 0; element < ELEMENTS; element++) begin
             line = element >= N_FIRST ? element - N_FIRST : element;
@@ -601,6 +611,8 @@ module adc_analog #(
         path = PARAMETERS;
         if ($value$plusargs("parameters=%s", path) || path != 0)
             load(path);
+        if (ron_points < 2 || ron_points > POINTS || cg_points < 2 || cg_points > POINTS)
+            $fatal(1, "adc_model: tables of %0d and %0d points", ron_points, cg_points);
         if ($test$plusargs("noiseless"))
             noise_scale = 0.0;
         prepare_tables();
