@@ -286,9 +286,9 @@ def rise_time(table, gate, index):
     if len(window) < 10:
         raise ParameterError(f"switches_gates.txt: {len(window)} points of {gate} in the window")
     mark = 0.9 * window[-1][1]
-    for time, volt in window:
-        if volt >= mark:
-            return time - edge
+    for (time, volt), (before, below) in zip(window[1:], window):
+        if volt >= mark > below:
+            return before + (time - before) * (mark - below) / (volt - below) - edge
     raise ParameterError(f"{gate} never reaches 90 % of its level")
 
 
