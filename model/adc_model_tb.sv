@@ -70,7 +70,7 @@ module adc_model_tb;
             wanted = results;
         end else if ($value$plusargs("from=%f", from_level) && $value$plusargs("to=%f", to_level)) begin
             stepping = 1'b1;
-            wanted = results + 1;
+            wanted = results;
         end else
             $fatal(1, "adc_model_tb: give +cycles, +vin or +from and +to");
 
