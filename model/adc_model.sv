@@ -445,7 +445,8 @@ module adc_analog #(
             if (group_cap[side] > 0.0)
                 group_volt[side] = entering[side] / group_cap[side];
 
-        // top switches; each opening leaves its plate with kT/C of noise
+        // top switches; each opening leaves its plate with kT/C of noise and the
+        // charge that the switch injects
         top_on[0] = track_p === 1'b1;
         top_on[1] = track_n === 1'b1;
         for (side = 0; side < 2; side++) begin
