@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module adc_model #(
-    parameter PARAMETERS = ""
+    parameter PARAMETERS = "",
+    parameter logic [16:0] BOTTOM_SAMPLED_P = 17'h1f000
 ) (
     input  real        vin,
     input  logic       clk,
@@ -21,7 +22,10 @@ module adc_model #(
     logic [16:0] dp;
     logic [16:0] dn;
 
-    sar_logic logic_core (
+    // the logic and the charge model must agree on the bottom-sampled p lines
+    sar_logic #(
+        .BOTTOM_SAMPLED_P(BOTTOM_SAMPLED_P)
+    ) logic_core (
         .clk         (clk),
         .rst_n       (rst_n),
         .comp        (comp),
@@ -39,7 +43,8 @@ module adc_model #(
     );
 
     adc_analog #(
-        .PARAMETERS(PARAMETERS)
+        .PARAMETERS      (PARAMETERS),
+        .BOTTOM_SAMPLED_P(BOTTOM_SAMPLED_P)
     ) analog (
         .vin         (vin),
         .clk         (clk),
