@@ -156,6 +156,206 @@ valid low, and the first valid result, the eighth, is 922, 1 LSB above the ideal
 took about 27 min on one thread. With the earlier 5 uA divider the eighth result was 924, 3 LSB
 high (design notes, vcm divider current).
 
+Performance
+-----------
+
+.. list-table:: Results of ``signoff run signoff/adc.toml`` in the CI run of 2026-12-25 (extracted cdac, other blocks schematic)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst corner
+     - Bench
+   * - static code error, eight inputs
+     - at most 2 LSB
+     - 1 LSB at every corner
+     - all
+     - static
+   * - top plates above ground, whole cycle
+     - at least 0 mV
+     - -2.96 mV, not met
+     - slow
+     - static
+   * - top plates below vdd, whole cycle
+     - at least 0 mV
+     - 11.0 mV
+     - fast
+     - static
+   * - whole converter, gate-level logic
+     - at most 2 LSB
+     - 1 LSB (340 for 341)
+     - typical
+     - whole
+   * - continuous conversion, 0 V and 749.512 mV
+     - at most 2 LSB
+     - 2 LSB
+     - typical
+     - continuous
+   * - top plates at 1.32 V, whole cycle
+     - at least 0 mV
+     - -16.9 mV, not met; 303.9 mV below vdd
+     - slow; fast
+     - rails
+   * - bootstrap device voltage at 1.32 V
+     - at most 1.65 V
+     - 1.598 V
+     - slow
+     - bootstrap
+   * - comparator offset sigma
+     - at most 4 mV
+     - 2.44 mV, 30 samples
+     - slow
+     - comparator_offset
+   * - comparator decision at 1 mV
+     - at most 15 ns
+     - 4.17 ns
+     - slow
+     - comparator_delay
+   * - comparator noise, rms (an estimate from .noise)
+     - at most 300 uV
+     - 222.2 uV
+     - fast, 85 C
+     - comparator_noise
+   * - DNL under mismatch
+     - at most 0.5 LSB (stretch 0.3)
+     - 0.263 LSB, 30 samples
+     - typical
+     - cdac_dnl
+   * - total power with reference current
+     - at most 90 uW
+     - 63.0 uW (logic 28.8)
+     - typical, 1.2 V
+     - whole
+   * - SNDR, SFDR (stretch), model agreement
+     - 55 dB, 68 dB, 1 LSB
+     - not measured: the model is not built
+     -
+     - pending
+   * - logic bench, reset test, flow
+     - 0 failures, 0 unknown bits, no negative slack or violation
+     - not measured: not built
+     -
+     - pending
+
+In the same run the static codes are 0, 3, 256, 511, 512, 768, 1021 and 1023 for the eight
+inputs at every corner, 1 LSB high at 749.512 and 996.582 mV. The top-plate row at 0 V input is
+missed by the dip of top_p at each opening of its switch (-1.12 mV at typical, -2.96 mV at
+slow), and at 1.32 V the rails row also by the undershoot of top_n at k = 4 at slow; both stand on
+the pending list with the runs that were tried (design notes, Top plates over the whole cycle at
+0 V input).
+
+Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical
+with the logic as synthesised kit gates on transistors. At 1.2 V it is 63.0 uW: 20.7 uW analog
+(vdd), 28.8 uW logic (vddd) and 13.6 uW reference; at 1.08 V it is 51.4 uW. The logic's share
+includes the kit buffers that load data and valid in the bench, which run from vddd.
+
+Transfer
+--------
+
+With p units of fixed top-sampled capacitance on the P plate, n_s bottom-sampled units of the
+array of which n_v start the search at vref, and B balance units outside the 512 that are
+bottom-sampled and grounded in the hold, the linear transfer error is
+e = (p - 1 - n_s) x + (n_v + 1 - p/2 - B/2) LSB, with x = VIN/VREF. Lines 12 to 16 give
+n_s = 7, lines 12 and 14 start at vref (n_v = 3), and B = 2. The drawn array adds 4.0 units to
+each plate at typical (3.7 at slow, 4.4 at fast, row top_p_fixed of signoff/cdac.toml) and the
+comparator's P input 5.4 units, five MIM units of the array's size and its input switches.
+
+The comparator's preamp gates are off the plates while they track, so the gate capacitance,
+18 fF at 0 V and 113 fF at 1.0 V input, does not bend the transfer. ``make transfer`` converts
+32 code centres between the static inputs (16, 48, ... 1008) at typical on the extracted array,
+each as its own conversion from the operating point, and reads the error from the residue on
+the plates at the last decision as well as from the code. ``make model-transfer`` converts the
+same inputs and the eight static ones on the model with its parameters from the same corner.
+
+.. figure:: plots/transfer.png
+
+   Transfer error of the transistors and of the model on the same inputs (typical, 1.08 V,
+   extracted cdac; made by ``make model-plots`` from ``make transfer`` and ``make
+   model-transfer``).
+
+.. list-table:: Transfer at typical, 1.08 V, extracted cdac
+   :header-rows: 1
+
+   * - Figure
+     - Transistors (``make transfer``)
+     - Model (``make model-transfer``)
+   * - offset, from the residue
+     - -0.98 LSB
+     - -0.64 LSB
+   * - gain error, from the residue
+     - +1.55 LSB
+     - +1.04 LSB
+   * - INL, from the residue
+     - 0.19 LSB
+     - 0.06 LSB
+   * - largest code error
+     - 1 LSB (-1 from 16 to 329 mV, +1 above 950 mV)
+     - 1 LSB (-1 from 3.4 to 79 mV)
+
+Offset, gain error and INL are those of a straight line fitted to the residue over the 32
+common inputs. The sweep of the transistors took 22.4 min on two processes. The linear formula above, with
+p = 9.4 units, predicts an offset of -1.7 LSB and a gain error of +1.4 LSB. The two balance
+units were fitted to the schematic array and have not been refitted to the extracted one; the
+pending list keeps that. The model reads up to 0.3 LSB higher than the transistors at low
+inputs, where it does not carry the charge that the bottom switches inject, and the codes of
+the two differ by at most 1 LSB (at 109.9 to 328.6 mV).
+
+Model
+-----
+
+model/adc_model.sv is a real-number SystemVerilog model of the converter. It contains
+sar_logic unchanged, and an analog part (adc_analog) that reacts to the logic's lines with the
+timing of the circuit. Each bottom line is a capacitance to its top plate with the weight of
+its line. A top plate keeps its charge while its switch is open, and its voltage is solved from
+that charge whenever a line moves, with the fixed top-plate capacitance p and the comparator
+input's capacitance against voltage. While a switch is closed its plate follows the input
+through the switch's on-resistance at that input, stepped in time over the track, and the
+bottom lines of each side track as one group. vcm is the divider's Thevenin source with its
+decoupling, so the N array's C_N (VIN_prev - VIN) and the charge that bootstrap_n draws move it
+as in the circuit. The comparator adds its offset and a noise sample from a fixed seed to the
+plate difference, and a decision slower than the half period before the logic takes it
+leaves the set-reset latch at its previous decision. The model does not carry the settling of the DAC drivers, the charge that
+the bottom switches inject, or the sub-millivolt dips of vcm around k = 0.
+
+Every parameter comes from runs of the blocks at the corner of the bench that uses the model
+(benches/model_parameters.py), made again in each run: the weight of every line and p from
+the extracted cdac, the comparator's input capacitance against voltage, the gate level that
+each bootstrap reaches, the on-resistance of each switch at that gate level against the input,
+the gate rise times, the charge that each top switch injects as it opens and that bootstrap_n
+draws from vcm, the Thevenin voltage, resistance and capacitance of vcm_ref, and the
+comparator's offset (nominal devices), noise (from .noise) and decision time at 1, 10 and
+100 mV.
+
+.. list-table:: Model parameters at typical, 1.08 V (``make model``, extracted cdac)
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - unit capacitor
+     - 12.66 fF
+   * - fixed top-plate capacitance, P and N
+     - 9.21 and 5.40 units
+   * - comparator input capacitance, low and high input
+     - 31.2 and 144.0 fF
+   * - P top switch on-resistance, low and high input
+     - 900 and 1449 Ohm
+   * - N top switch and MSB bottom switch on-resistance, mid-scale
+     - 1216 and 3527 Ohm
+   * - gate rise, P top and bottom switches
+     - 16.2 and 36.1 ns
+   * - vcm Thevenin voltage, resistance and capacitance
+     - 499.95 mV, 27.4 kOhm, 20.3 pF
+   * - charge drawn from vcm by bootstrap_n, closing and opening
+     - 20.2 and 30.9 fC
+   * - comparator offset, noise and decision at 1 mV
+     - 0.018 mV, 174.7 uV rms, 2.63 ns
+
+The model bench (benches/model.py) converts a coherent -0.5 dBFS sine of 4096 valid results
+at two tones, 59 cycles (14.40 kHz, near the 14.3 kHz of the published design) and 2039 cycles
+(497.8 kHz, near Nyquist), and measure/spectrum.py takes SNDR and SFDR from the codes. The
+SNDR and SFDR rows use the first tone.
+
 Reference and vcm
 -----------------
 
@@ -209,74 +409,6 @@ conversions and the code settles 2 LSB above the ideal 767, at the limit of the 
 Doubling the divider's current from 5 uA did not move this drift, so the divider's resistance
 does not set it, and it stands on the pending list. The single conversion of the static bench samples with vcm at its first value,
 so it does not see that drift; the continuous row (three conversions) sees part of it.
-
-Transfer
---------
-
-With p units of fixed top-sampled capacitance on the P plate, n_s bottom-sampled units of the
-array of which n_v start the search at vref, and B balance units outside the 512 that are
-bottom-sampled and grounded in the hold, the linear transfer error is
-e = (p - 1 - n_s) x + (n_v + 1 - p/2 - B/2) LSB, with x = VIN/VREF. Lines 12 to 16 give
-n_s = 7, lines 12 and 14 start at vref (n_v = 3), and B = 2. The drawn array adds 4.0 units to
-each plate at typical (3.7 at slow, 4.4 at fast, row top_p_fixed of signoff/cdac.toml) and the
-comparator's P input 5.4 units, five MIM units of the array's size and its input switches.
-
-The comparator's preamp gates are off the plates while they track, so the gate capacitance,
-18 fF at 0 V and 113 fF at 1.0 V input, no longer bends the transfer. On the schematic array
-the eight static inputs converted with no code error at typical, slow and fast (``signoff sim
-signoff/adc.toml static`` at each corner, before the array was drawn and the bootstrap rates
-changed), and ``make transfer`` converts 32 more code centres (16, 48, ... 1008) at typical, every one to its ideal
-code. From the residue on the plates at the last decision, that sweep has an offset of
--0.41 LSB, a gain error of +0.23 LSB and an INL of 0.019 LSB (schematic array, 32 conversions
-on two processes in 20.5 min). On the extracted array the static run at typical has a code
-error of 1 LSB (+1 at 749.512 and 996.582 mV), which the larger p of the drawn array explains;
-the balance units have not been refitted to it.
-
-Sampling switches and device voltages
--------------------------------------
-
-Each sampling switch is an NMOS whose gate a bootstrap lifts to VIN + VDD (vcm + VDD for the
-N top switch) while it tracks. The gate charges from the boost capacitor's top through a kit
-rhigh resistor, whose length sets the rise for the line that the switch closes.
-
-.. list-table:: Bootstraps
-   :header-rows: 1
-
-   * - Instance
-     - Resistor, boost capacitor
-     - Line closed
-     - Gate rise, 10 to 90 %, at 1.32 V
-   * - bootstrap_p
-     - 100 um, 20 x 20 um
-     - top_p, 6.4 pF on a 1 um switch
-     - 11 to 20 ns
-   * - bootstrap_n
-     - 2 um, 14 x 14 um
-     - top_n, already near vcm when it closes
-     - 3 to 5 ns
-   * - bootstrap_bottom
-     - 50 um, 20 x 20 um
-     - all bottom switches, lines up to 1.6 pF
-     - 25 to 40 ns
-
-The bootstrap bench drives the three instances with the drawn switches, the cdac lines, vcm_ref
-and the comparator as loads, through a full-scale step each way. No gate-source, gate-drain or
-drain-source voltage of a switch or a bootstrap device passes 1.60 V at 1.32 V at any corner or
-crossing (row bootstrap_stress; the largest is 1.598 V at slow, 1.32 V). Gate to bulk reaches
-2.2 V and junction reverse bias 2.2 V at 1.32 V, since a bootstrapped gate holds VIN + VDD over
-a vss bulk for the whole track; they are printed apart and not judged against 1.65 V. top_p is
-within 0.14 LSB of the input pin at the sampling instant after a full-scale step at slow,
--20 C, 1.08 V (row bootstrap_track). After a full-scale step top_n settles onto vcm through
-bootstrap_n within 198 ns of its gate's start at slow, -20 C, 1.08 V (178 ns at typical), inside
-the 214 ns from k = 0 to the sampling instant, and stays more than 116 mV from either rail at
-every corner (design-review case R6, settle_n_ns of the bench). These figures come from the
-bootstrap bench in the CI run of 2026-12-25 and from ``make crossings``, on the extracted array.
-In that run the bench's wire loads sat on a lift line that no longer exists; with them moved
-onto lift_p and lift_n (``signoff sim signoff/adc.toml bootstrap`` at each corner) the tracking
-error at slow reads 0.19 LSB and top_n stays at least 228 mV from either rail, while the
-device voltages move by under 1 mV. A change that small should not move top_n by 200 mV, and
-the bench's operating point converges only through ngspice's transient fallback, so its start
-state is on the pending list.
 
 Input steps
 -----------
@@ -385,6 +517,52 @@ to 996.582 mV) and vcm recovers by about two thirds in each conversion, so the c
 fourth. Over the run the top plates follow the input beyond the
 rails, to -100.8 mV and to 126 mV above vdd, and no switch, bootstrap or comparator input
 device sees more than 1.57 V between any two of gate, source and drain.
+
+Sampling switches and device voltages
+-------------------------------------
+
+Each sampling switch is an NMOS whose gate a bootstrap lifts to VIN + VDD (vcm + VDD for the
+N top switch) while it tracks. The gate charges from the boost capacitor's top through a kit
+rhigh resistor, whose length sets the rise for the line that the switch closes.
+
+.. list-table:: Bootstraps
+   :header-rows: 1
+
+   * - Instance
+     - Resistor, boost capacitor
+     - Line closed
+     - Gate rise, 10 to 90 %, at 1.32 V
+   * - bootstrap_p
+     - 100 um, 20 x 20 um
+     - top_p, 6.4 pF on a 1 um switch
+     - 11 to 20 ns
+   * - bootstrap_n
+     - 2 um, 14 x 14 um
+     - top_n, already near vcm when it closes
+     - 3 to 5 ns
+   * - bootstrap_bottom
+     - 50 um, 20 x 20 um
+     - all bottom switches, lines up to 1.6 pF
+     - 25 to 40 ns
+
+The bootstrap bench drives the three instances with the drawn switches, the cdac lines, vcm_ref
+and the comparator as loads, through a full-scale step each way. No gate-source, gate-drain or
+drain-source voltage of a switch or a bootstrap device passes 1.60 V at 1.32 V at any corner or
+crossing (row bootstrap_stress; the largest is 1.598 V at slow, 1.32 V). Gate to bulk reaches
+2.2 V and junction reverse bias 2.2 V at 1.32 V, since a bootstrapped gate holds VIN + VDD over
+a vss bulk for the whole track; they are printed apart and not judged against 1.65 V. top_p is
+within 0.14 LSB of the input pin at the sampling instant after a full-scale step at slow,
+-20 C, 1.08 V (row bootstrap_track). After a full-scale step top_n settles onto vcm through
+bootstrap_n within 198 ns of its gate's start at slow, -20 C, 1.08 V (178 ns at typical), inside
+the 214 ns from k = 0 to the sampling instant, and stays more than 116 mV from either rail at
+every corner (design-review case R6, settle_n_ns of the bench). These figures come from the
+bootstrap bench in the CI run of 2026-12-25 and from ``make crossings``, on the extracted array.
+In that run the bench's wire loads sat on a lift line that no longer exists; with them moved
+onto lift_p and lift_n (``signoff sim signoff/adc.toml bootstrap`` at each corner) the tracking
+error at slow reads 0.19 LSB and top_n stays at least 228 mV from either rail, while the
+device voltages move by under 1 mV. A change that small should not move top_n by 200 mV, and
+the bench's operating point converges only through ngspice's transient fallback, so its start
+state is on the pending list.
 
 Crossings
 ---------
@@ -513,6 +691,56 @@ The transistor figure is the one that counts against the power row. The stock fl
 set flip-flops of dp and dn as reset flip-flops with an output inverter and adds port buffers,
 so in the routed logic these lines come from a gate after their flip-flop.
 
+Logic verification
+------------------
+
+Two Icarus testbenches check sar_logic at the register-transfer level (the logic bench of
+signoff/adc.toml, ``make logic``).
+
+The self-checking testbench (benches/logic_bench.sv) runs the logic around the model for 5036
+conversions from a fixed seed. The input is held at random values or at the ends of the range
+from -0.3 to 1.3 V, changed once in a conversion at a random time, or a sine that runs past
+both ends, and resets fall mid-conversion and in the priming cycles. For each conversion the
+testbench records the ten comparator decisions that the logic takes, and checks that data
+holds exactly those decisions, that valid is high for one cycle in k = 0 only from the eighth
+result after each reset, and that data and valid change only on a rising clock edge or at a
+reset. It checks the control lines against the timing of the Operation section a quarter
+period after every edge, and checks the DAC lines against a successive approximation of its
+own, line by line and by the charge that they put on each side. An unknown decision or data
+bit fails. The run must reach codes 0 and 1023 and inputs beyond both ends.
+
+The reset test (benches/logic_reset.sv) asserts rst_n at power-up and at 48 later points
+(mid-conversion, in the priming cycles, while tracking, and pulses that end between two clock
+edges) and counts every output bit that is unknown or floating through reset and after its
+release, checked at every change and a quarter period after every edge. data or valid other
+than 0 during reset counts as a failure. The kit clock gate's latch has no reset, so comp_clk
+is unknown from power-up until the first high phase of clk. The count therefore starts at the
+first rising clock edge of the first reset, and the bits before it are printed apart
+(power_up_unknowns). Every later reset is checked from its assertion.
+
+.. list-table:: Logic testbenches (``signoff sim signoff/adc.toml logic``, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failed checks (row logic_bench)
+     - 0
+   * - unknown output bits after reset (row logic_reset)
+     - 0
+   * - conversions, of which code 0 and code 1023
+     - 5036, 609 and 429
+   * - conversions with the input below 0 V and above 1.0 V
+     - 695 and 597
+   * - resets, testbench and reset test
+     - 11 and 49
+   * - run time
+     - about 70 s
+
+The planted fault dac_n_wrong_half writes the N line of a step on its a half after a high
+decision, so the N array does not move while data still reads right. The testbench counts
+219,382 failed checks on it (a run by hand on a patched copy), and CI runs it as a fault of the
+configuration.
+
 Changes from the published design
 ---------------------------------
 
@@ -556,97 +784,3 @@ Table 1). The changes below follow from the process and the application.
      - 1 MS/s, fourteen cycles of 14 MHz
      - Two cycles of tracking, ten decisions and the return of the lines fit the tracker's
        clock.
-
-Performance
------------
-
-.. list-table:: Results of ``signoff run signoff/adc.toml`` in the CI run of 2026-12-25 (extracted cdac, other blocks schematic)
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Figure
-     - Worst corner
-     - Bench
-   * - static code error, eight inputs
-     - at most 2 LSB
-     - 1 LSB at every corner
-     - all
-     - static
-   * - top plates above ground, whole cycle
-     - at least 0 mV
-     - -2.96 mV, not met
-     - slow
-     - static
-   * - top plates below vdd, whole cycle
-     - at least 0 mV
-     - 11.0 mV
-     - fast
-     - static
-   * - whole converter, gate-level logic
-     - at most 2 LSB
-     - 1 LSB (340 for 341)
-     - typical
-     - whole
-   * - continuous conversion, 0 V and 749.512 mV
-     - at most 2 LSB
-     - 2 LSB
-     - typical
-     - continuous
-   * - top plates at 1.32 V, whole cycle
-     - at least 0 mV
-     - -16.9 mV, not met; 303.9 mV below vdd
-     - slow; fast
-     - rails
-   * - bootstrap device voltage at 1.32 V
-     - at most 1.65 V
-     - 1.598 V
-     - slow
-     - bootstrap
-   * - comparator offset sigma
-     - at most 4 mV
-     - 2.44 mV, 30 samples
-     - slow
-     - comparator_offset
-   * - comparator decision at 1 mV
-     - at most 15 ns
-     - 4.17 ns
-     - slow
-     - comparator_delay
-   * - comparator noise, rms (an estimate from .noise)
-     - at most 300 uV
-     - 222.2 uV
-     - fast, 85 C
-     - comparator_noise
-   * - DNL under mismatch
-     - at most 0.5 LSB (stretch 0.3)
-     - 0.263 LSB, 30 samples
-     - typical
-     - cdac_dnl
-   * - total power with reference current
-     - at most 90 uW
-     - 63.0 uW (logic 28.8)
-     - typical, 1.2 V
-     - whole
-   * - SNDR, SFDR (stretch), model agreement
-     - 55 dB, 68 dB, 1 LSB
-     - not measured: the model is not built
-     -
-     - pending
-   * - logic bench, reset test, flow
-     - 0 failures, 0 unknown bits, no negative slack or violation
-     - not measured: not built
-     -
-     - pending
-
-In the same run the static codes are 0, 3, 256, 511, 512, 768, 1021 and 1023 for the eight
-inputs at every corner, 1 LSB high at 749.512 and 996.582 mV. The top-plate row at 0 V input is
-missed by the dip of top_p at each opening of its switch (-1.12 mV at typical, -2.96 mV at
-slow), and at 1.32 V the rails row also by the undershoot of top_n at k = 4 at slow; both stand on
-the pending list with the runs that were tried (design notes, Top plates over the whole cycle at
-0 V input).
-
-Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical
-with the logic as synthesised kit gates on transistors. At 1.2 V it is 63.0 uW: 20.7 uW analog
-(vdd), 28.8 uW logic (vddd) and 13.6 uW reference; at 1.08 V it is 51.4 uW. The logic's share
-includes the kit buffers that load data and valid in the bench, which run from vddd.
