@@ -298,7 +298,8 @@ common inputs. The sweep of the transistors took 22.4 min on two processes. The 
 p = 9.4 units, predicts an offset of -1.7 LSB and a gain error of +1.4 LSB. The two balance
 units were fitted to the schematic array and have not been refitted to the extracted one; the
 pending list keeps that. The model reads up to 0.3 LSB higher than the transistors at low
-inputs, where it does not carry the charge that the bottom switches inject, and the codes of
+inputs, which may be the charge that the bottom switches inject and the model does not
+carry, and the codes of
 the two differ by at most 1 LSB (at 109.9 to 328.6 mV).
 
 Model
@@ -448,9 +449,30 @@ first conversion, so the second conversion is the first of the new input.
      - 0
      - 0
      - 0
+   * - 0 to 1.0 V on the model
+     - -102
+     - -33
+     - -11
+     - -3
+     - -1
+     - 0
+     - 0
+     - 0
+   * - 1.0 to 0 V on the model
+     - +100
+     - +32
+     - +10
+     - +2
+     - 0
+     - 0
+     - 0
+     - 0
 
 Codes come within 1 LSB from the fifth conversion after a step either way; valid stays low
-for the first seven results after reset for the same reason. With the earlier 5 uA divider the
+for the first seven results after reset for the same reason. The model rows come from ``make
+model-steps`` (typical, noise off, parameters from the same corner), which carries the memory
+of vcm: its first conversions are 102 and 100 LSB off, where the transistors' are 105 and 103,
+and it too comes within 1 LSB at the fifth conversion. With the earlier 5 uA divider the
 same run took seven and eight conversions, and the first was 113 LSB off. The same run finds no
 device above 1.47 V, and ``make overstress`` (fast, -20 C) finds 1.60 V
 at 1.32 V and 1.45 V at 1.08 V, on every switch, bootstrap device and comparator input device.
