@@ -414,8 +414,9 @@ so it does not see that drift; the continuous row (three conversions) sees part 
 Input steps
 -----------
 
-The N array takes C_N (VIN_prev - VIN) from vcm while it tracks, so a full-scale step leaves
-vcm off by about a tenth of the step at the next sampling instant, and it recovers with
+The N array takes C_N (VIN_prev - VIN) from vcm while it tracks, so a full-scale step moves
+vcm at the next sampling instant by about a fifth of the step (195 mV up and 192 mV down on the
+model at typical), the next code is about a tenth of full scale off, and vcm recovers with
 tau = R_th (C_d + C_N) (design-review cases R2 and R18). The step comes during the hold of the
 first conversion, so the second conversion is the first of the new input.
 
