@@ -24,9 +24,10 @@ table says so, and the item is on the pending list.
        to 16 (7 units) and two balance units in the dummy ring are bottom-sampled, lines 12 and
        14 start at vref (n_v = 3). Since the comparator's input switches (R11) the P plate holds
        the array's own 4.0 units (extracted, typical) and 5.4 units of the comparator input.
-     - static on the extracted array: 1 LSB at typical (``signoff sim signoff/adc.toml static
-       --corner typical``). The balance units were not refitted to the extracted p, and the pending
-       list keeps that.
+     - static on the extracted array: 1 LSB at every corner. ``make transfer`` on the extracted
+       array at typical reads an offset of -0.98 LSB and a gain error of +1.55 LSB (datasheet,
+       Transfer). The balance units were not refitted to the extracted p, and the pending list
+       keeps that.
    * - R2
      - The N top plate takes C_N (VIN_prev - VIN) from vcm while tracking, so a step between
        static inputs leaves vcm tens of millivolts off at the next sampling instant.
@@ -34,8 +35,8 @@ table says so, and the item is on the pending list.
      - Each static input is its own transient from its operating point. vcm_ref stays a divider
        with 20 pF of decoupling, and its step recovery goes into the datasheet and the model.
      - static (one transient an input). ``make steps`` runs full-scale steps both ways at
-       typical and prints the conversions after each step (datasheet, Input steps). The model's
-       step test is not built.
+       typical on transistors and ``make model-steps`` on the model; both come within 1 LSB at
+       the fifth conversion after the step with the 10 uA divider (datasheet, Input steps).
    * - R3
      - At 0 V input the P top switch pulls top_p about 0.1 mV below ground, and a late lift left
        it there.
@@ -57,7 +58,8 @@ table says so, and the item is on the pending list.
      - Four static inputs sat within 14 uV of a transition of the planned transfer.
      - Margin on static and model agreement
      - The designed offset puts the static inputs at code centres.
-     - static, model_agreement (the model is not yet built)
+     - static, and model_agreement, which holds the model's static codes to the transistors'
+       at every corner
    * - R6
      - With its gate at VDD the N top switch cannot pass vcm at slow, -20 C.
      - Breaks the function at slow
@@ -113,9 +115,10 @@ table says so, and the item is on the pending list.
      - The logic's valid suppression is seen in the static and whole runs, whose first result
        loads with valid low. ``make long-reset`` starts from the leaked state with 0.95 V on the
        arrays and 0.90 V at vin: the first result is 87 LSB high with valid low, and the first
-       valid one, the eighth, is 2 LSB above the ideal code (datasheet, Reset and the first
-       results). That run takes about 27 min on one thread, past the 15-minute aim for one
-       sign-off run, so it is not yet a row of the configuration; the pending list says so.
+       valid one, the eighth, is 1 LSB above the ideal code with the 10 uA divider (3 LSB with
+       the earlier 5 uA one, datasheet, Reset and the first results). That run takes about
+       27 min on one thread, past the 15-minute aim for one sign-off run, so it is not a row of
+       the configuration; the pending list says so.
    * - R10
      - At 0 V input top_n sat at 1.498 V from k = 0 through the priming cycles, while the N array
        was precharged to vref with top_n floating, and top_p dipped to -13.2 mV. The top-plate
@@ -189,5 +192,8 @@ table says so, and the item is on the pending list.
      - Memory of an input step; top plates off the rails for fast inputs
      - The datasheet states the step response; the model carries the memory and reports its
        top-plate extremes.
-     - ``make steps`` on transistors (datasheet, Input steps). The model is not built yet, so
-       the pending list holds the model's part.
+     - ``make steps`` on transistors and ``make model-steps`` on the model (datasheet, Input
+       steps). The model bench prints the top-plate extremes of a -0.5 dBFS tone near Nyquist:
+       at typical both plates stay between 28 mV and 973 mV, inside the rails, because the kick
+       of vcm moves top_n toward mid-scale rather than away, so the estimate by hand does not
+       hold. The tone's SNDR is printed beside the row's (datasheet, Model).
