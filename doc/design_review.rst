@@ -114,7 +114,7 @@ table says so, and the item is on the pending list.
        full-scale change).
      - The logic's valid suppression is seen in the static and whole runs, whose first result
        loads with valid low. ``make long-reset`` starts from the leaked state with 0.95 V on the
-       arrays and 0.90 V at vin: the first result is 87 LSB high with valid low, and the first
+       arrays and 0.90 V at vin: the first result is 54 LSB high with valid low, and the first
        valid one, the eighth, is 1 LSB above the ideal code with the 10 uA divider (3 LSB with
        the earlier 5 uA one, datasheet, Reset and the first results). That run takes about
        27 min on one thread, past the 15-minute aim for one sign-off run, so it is not a row of
