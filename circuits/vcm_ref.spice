@@ -2,8 +2,7 @@
 .subckt vcm_ref vref vcm vss
 
 * divider, 10 uA from vref, so that vcm recovers from an input step in about half the
-* conversions that 5 uA took and the switch charge of each cycle pulls it half as far;
-* rhigh for area, the halves are identical so the ratio holds
+* conversions that 5 uA took; rhigh for area, the halves are identical so the ratio holds
 Xtop vref vcm vss rhigh w=1u l=37u
 Xbot vcm vss vss rhigh w=1u l=37u
 

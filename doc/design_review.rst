@@ -110,8 +110,8 @@ table says so, and the item is on the pending list.
      - After the release of rst_n the logic opens every switch for two priming cycles, so each
        bootstrap recharges before the first sampling instant. valid stays low for the first
        seven results, while vcm recovers from the charge of any input change made during the
-       reset (tau near 1.3 us by estimate, so seven conversions to within 1 LSB after a
-       full-scale change).
+       reset (tau near 0.7 us with the 10 uA divider, five conversions to within 1 LSB after a
+       full-scale step in ``make steps``).
      - The logic's valid suppression is seen in the static and whole runs, whose first result
        loads with valid low. ``make long-reset`` starts from the leaked state with 0.95 V on the
        arrays and 0.90 V at vin: the first result is 54 LSB high with valid low, and the first

@@ -184,8 +184,8 @@ module sar_logic #(
 
     // first results after reset
     // The first seven results load data but leave valid low. An input change late in
-    // a long reset kicks vcm through the n array, and vcm needs about seven
-    // conversions (tau near 1.3 us) to come back within 1 lsb after a full-scale one.
+    // a long reset kicks vcm through the n array, and vcm needs about five conversions
+    // (tau near 0.7 us) to come back within 1 lsb after a full-scale one.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             settling <= SETTLING;
