@@ -59,11 +59,15 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 | `make layout`, `make rules`, `make extract` | the cdac GDS from layout/cdac.tcl in Magic (build/layout/cdac.gds), the LU.b and wide-line spacing check on it, and its extraction for the runs outside sign-off |
 | `make continuous`, `make long-reset`, `make transfer` | six conversions in a row of 0 V and of 749.512 mV; the release after a long reset with a late input change (about 27 min on one thread); 32 code centres between the static inputs with the INL (about 21 min on two processes) |
 | `make steps`, `make overstress` | full-scale input steps both ways on the whole converter: eight conversions after each step at typical (design-review case R2), and the device voltages and top-plate extremes at fast, -20 C, 1.32 V and 1.08 V (R4) |
+| `make beyond` | inputs of -0.1 V and 1.1 V, each followed by eight conversions of the nearest static input inside the range, at typical |
+| `make model`, `make model-steps`, `make model-transfer`, `make model-plots` | the model bench at typical (block runs, then two -0.5 dBFS tones); full-scale steps on the model; the model on the inputs of `make transfer`; the spectrum and transfer plots (needs matplotlib) |
+| `make logic` | the logic's self-checking testbench around the model and its reset test, in Icarus |
+| `make flow` | the kit's stock OpenROAD flow on sar_logic, then timing of the routed logic at the slow and fast Liberty corners, about 2 min |
 | `make crossings` | each block's shortest bench at slow and -20 C, fast at 85 C and 1.08 V, fast at -20 C and 1.32 V, and passives against transistors, through crossings/adc.toml, which CI does not run |
 | `make cosim`, `make synth` | the co-simulated logic for the every-corner benches, and the gate-level logic for the whole bench |
 | `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending |
 
-The kit is taken from `$PDK_ROOT` (default /opt/pdk). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, and Yosys for the gate-level logic. Magic draws the array and KLayout's Python module (pip's klayout) runs layout/rules.py. pytest and klayout are installed by .ci/run into build/venv. The longer runs are make targets whose results are recorded in the datasheet with the run that made them.
+The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts from `$FLOW_HOME` (default /opt/orfs/flow in .ci/run). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, Yosys for the gate-level logic, Icarus Verilog 13 for the model and the logic testbenches, and OpenROAD for the flow. Magic draws the array and KLayout's Python module (pip's klayout) runs layout/rules.py. pytest, klayout and numpy are installed by .ci/run into build/venv; matplotlib is needed only by the plot scripts. The longer runs are make targets whose results are recorded in the datasheet with the run that made them.
 
 ## Benches
 
@@ -88,6 +92,8 @@ Each bench runs one ngspice process on one thread per run. The times are those o
 |---|---|
 | circuits/ | one subcircuit a file; adc_core.spice and adc.spice on top |
 | rtl/ | sar_logic.sv, its co-simulation wrapper and its synthesis script |
+| model/ | the real-number SystemVerilog model around sar_logic, and its testbench for sines, steps and static inputs |
+| flow/ | the OpenROAD flow configuration, its SDC, its script and the timing script of the routed logic |
 | benches/ | ngspice decks and the command benches |
 | measure/ | Python measurement code, tested in tests/ |
 | layout/ | the Magic Tcl script of the cdac and the script that measures LU.b and the wide-line spacing rules |
