@@ -159,96 +159,233 @@ high (design notes, vcm divider current).
 Performance
 -----------
 
-.. list-table:: Results of ``signoff run signoff/adc.toml`` in the CI run of 2026-12-25 (extracted cdac, other blocks schematic)
+The table holds every row of the two configurations, signoff/adc.toml (the specification's rows
+and the project's own) and signoff/cdac.toml (the drawn array alone), with the worst figure over
+the corners from ``signoff run`` in the CI run of 2026-12-25 on a clean clone. The corners are
+typical (tt, 27 C), slow (ss, -20 C, passives wcs) and fast (ff, 85 C, passives bcs), at 1.08 V
+unless the corner says otherwise. In the source column, extracted cdac means the converter with
+the drawn and extracted array and the other blocks as schematics with estimated wire loads.
+
+.. list-table:: Rows, CI run of 2026-12-25
    :header-rows: 1
 
    * - Row
      - Limit
      - Figure
      - Worst corner
+     - Source
      - Bench
-   * - static code error, eight inputs
+   * - static code error, eight inputs (static_code_error)
      - at most 2 LSB
      - 1 LSB at every corner
      - all
+     - extracted cdac
      - static
-   * - top plates above ground, whole cycle
+   * - top plates above ground, whole cycle (top_plate_low)
      - at least 0 mV
      - -2.96 mV, not met
      - slow
+     - extracted cdac
      - static
-   * - top plates below vdd, whole cycle
+   * - top plates below vdd, whole cycle (top_plate_high)
      - at least 0 mV
-     - 11.0 mV
+     - 9.6 mV
      - fast
+     - extracted cdac
      - static
-   * - whole converter, gate-level logic
+   * - whole converter with gate-level logic (function_typical)
      - at most 2 LSB
      - 1 LSB (340 for 341)
      - typical
+     - extracted cdac
      - whole
-   * - continuous conversion, 0 V and 749.512 mV
-     - at most 2 LSB
-     - 2 LSB
-     - typical
-     - continuous
-   * - top plates at 1.32 V, whole cycle
-     - at least 0 mV
-     - -16.9 mV, not met; 303.9 mV below vdd
-     - slow; fast
-     - rails
-   * - bootstrap device voltage at 1.32 V
-     - at most 1.65 V
-     - 1.598 V
-     - slow
-     - bootstrap
-   * - comparator offset sigma
+   * - comparator offset sigma, 30 samples (comparator_offset_sigma)
      - at most 4 mV
-     - 2.44 mV, 30 samples
+     - 2.44 mV
      - slow
+     - schematic
      - comparator_offset
-   * - comparator decision at 1 mV
+   * - comparator decision at 1 mV (comparator_decision)
      - at most 15 ns
      - 4.17 ns
      - slow
+     - schematic
      - comparator_delay
-   * - comparator noise, rms (an estimate from .noise)
+   * - comparator noise, rms, an estimate from .noise (comparator_noise)
      - at most 300 uV
      - 222.2 uV
      - fast, 85 C
+     - schematic
      - comparator_noise
-   * - DNL under mismatch
-     - at most 0.5 LSB (stretch 0.3)
-     - 0.263 LSB, 30 samples
+   * - DNL under mismatch, 30 samples (dnl)
+     - at most 0.5 LSB
+     - 0.263 LSB
      - typical
+     - extracted cdac
      - cdac_dnl
-   * - total power with reference current
+   * - DNL, stretch (dnl_stretch)
+     - at most 0.3 LSB
+     - 0.263 LSB
+     - typical
+     - extracted cdac
+     - cdac_dnl
+   * - SNDR, -0.5 dBFS at 14.40 kHz (sndr)
+     - at least 55 dB
+     - 60.63 dB
+     - fast
+     - model
+     - model
+   * - SFDR, stretch (sfdr_stretch)
+     - at least 68 dB
+     - 78.88 dB
+     - slow
+     - model
+     - model
+   * - model against transistors, static codes (model_agreement)
+     - at most 1 LSB
+     - 1 LSB at every corner
+     - all
+     - model and extracted cdac
+     - static
+   * - total power with reference current (power)
      - at most 90 uW
-     - 63.0 uW (logic 28.8)
+     - 67.3 uW
      - typical, 1.2 V
+     - extracted cdac
      - whole
-   * - SNDR, SFDR (stretch), model agreement
-     - 55 dB, 68 dB, 1 LSB
-     - not measured: the model is not built
+   * - logic testbench failures (logic_bench)
+     - 0
+     - 0
+     - RTL
+     - model
+     - logic
+   * - unknown output bits after reset (logic_reset)
+     - 0
+     - 0
+     - RTL
+     - RTL
+     - logic
+   * - setup slack, slow and fast, 5 % derate (flow_setup_slack)
+     - at least 0 ns
+     - 3.253 ns
+     - slow Liberty
+     - routed logic
+     - flow
+   * - hold slack, slow and fast, 5 % derate (flow_hold_slack)
+     - at least 0 ns
+     - 0.124 ns
+     - slow Liberty
+     - routed logic
+     - flow
+   * - violations after detailed routing (flow_violations)
+     - 0
+     - 0
      -
-     - pending
-   * - logic bench, reset test, flow
-     - 0 failures, 0 unknown bits, no negative slack or violation
-     - not measured: not built
+     - routed logic
+     - flow
+   * - top plates above ground at 1.32 V (rails_top_low, own row)
+     - at least 0 mV
+     - -16.5 mV, not met
+     - slow, 1.32 V
+     - extracted cdac
+     - rails
+   * - top plates below vdd at 1.32 V (rails_top_high, own row)
+     - at least 0 mV
+     - 302.2 mV
+     - fast, 1.32 V
+     - extracted cdac
+     - rails
+   * - three conversions in a row, 0 V and 749.512 mV (continuous_code_error, own row)
+     - at most 2 LSB
+     - 1 LSB
+     - typical
+     - extracted cdac
+     - continuous
+   * - switch and bootstrap device voltage at 1.32 V (bootstrap_stress, own row)
+     - at most 1.65 V
+     - 1.598 V
+     - slow, 1.32 V
+     - extracted cdac
+     - bootstrap
+   * - bottom-switch gate rise at 1.32 V (bootstrap_bottom_rise, own row)
+     - at least 8 ns
+     - 28.7 ns
+     - fast, 1.32 V
+     - extracted cdac
+     - bootstrap
+   * - top_p tracking after a full-scale step (bootstrap_track, own row)
+     - at most 0.25 LSB
+     - 0.194 LSB
+     - slow
+     - extracted cdac
+     - bootstrap
+   * - top_n above ground on vcm (bootstrap_top_n_low, own row)
+     - at least 0 mV
+     - 261.5 mV
+     - fast, 1.32 V
+     - extracted cdac
+     - bootstrap
+   * - top_n below vdd on vcm (bootstrap_top_n_high, own row)
+     - at least 0 mV
+     - 228.0 mV
+     - slow
+     - extracted cdac
+     - bootstrap
+   * - cdac alone: DRC, LVS (signoff/cdac.toml)
+     - 0, match
+     - 0, match (1181 devices)
      -
-     - pending
+     - drawn cdac
+     - drc, lvs
+   * - cdac fixed top-plate capacitance (top_p_fixed, top_n_fixed)
+     - at most 5.3 units
+     - 4.42 and 4.43 units
+     - fast
+     - extracted cdac
+     - cdac_fixed
 
-In the same run the static codes are 0, 3, 256, 511, 512, 768, 1021 and 1023 for the eight
-inputs at every corner, 1 LSB high at 749.512 and 996.582 mV. The top-plate row at 0 V input is
-missed by the dip of top_p at each opening of its switch (-1.12 mV at typical, -2.96 mV at
-slow), and at 1.32 V the rails row also by the undershoot of top_n at k = 4 at slow; both stand on
-the pending list with the runs that were tried (design notes, Top plates over the whole cycle at
-0 V input).
+All four planted faults fail their rows in the same run: comparator_wide_integration_caps
+(decision 21.3 ns at slow), drivers_enabled_through_k0 (15 LSB in continuous conversion),
+bootstrap_p_small_boost (SNDR 15.6 dB at typical) and dac_n_wrong_half (219,382 failed checks
+of the logic testbench), and on signoff/cdac.toml axis_row_without_bottom_vias fails LVS.
 
-Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical
-with the logic as synthesised kit gates on transistors. At 1.2 V it is 63.0 uW: 20.7 uW analog
-(vdd), 28.8 uW logic (vddd) and 13.6 uW reference; at 1.08 V it is 51.4 uW. The logic's share
-includes the kit buffers that load data and valid in the bench, which run from vddd.
+The static codes are 0, 2, 255, 511, 512, 767, 1021 and 1023 for the eight inputs at every
+corner, so the error is 1 LSB at 3.418, 250.488 and 996.582 mV. The model gives the same codes
+except at 996.582 mV (1020, the ideal code) at every corner, at 250.488 mV at typical and slow
+(256) and at 3.418 mV at slow (3). Both top-plate rows at 0 V input are missed by the dip of
+top_p at each opening of its switch (-1.12 mV at typical, -2.96 mV at slow, -1.24 mV at fast;
+-1.27 mV, -1.85 mV at 1.32 V), and at slow and 1.32 V the rails row also by the undershoot of
+top_n to -16.5 mV at k = 4 at 1.0 V input. Both stand on the pending list with the runs that
+were tried (design notes, Top plates over the whole cycle at 0 V input).
+
+On the model the SNDR is 61.04, 60.99 and 60.63 dB at typical, slow and fast, and the SFDR
+81.9, 78.9 and 79.2 dB. The DNL is 0.263 LSB in the worst of 30 mismatch samples of the
+extracted array, and 0.15 LSB or less in 28 of them.
+
+Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical,
+with the logic as synthesised kit gates on transistors.
+
+.. list-table:: Power split (whole bench, typical, CI run of 2026-12-25)
+   :header-rows: 1
+
+   * - Supply
+     - 1.08 V
+     - 1.2 V
+   * - analog (vdd)
+     - 16.3 uW
+     - 20.6 uW
+   * - logic (vddd)
+     - 21.3 uW
+     - 28.5 uW
+   * - reference (vref, DAC charge and the vcm divider)
+     - 18.1 uW
+     - 18.1 uW
+   * - total
+     - 55.7 uW
+     - 67.3 uW
+
+The logic's share includes the kit buffers that load data and valid in the bench, which run
+from vddd. The reference share rose by about 4.5 uW when the vcm divider went to 10 uA.
 
 Transfer
 --------
