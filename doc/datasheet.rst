@@ -360,7 +360,7 @@ were tried (design notes, Top plates over the whole cycle at 0 V input).
 
 On the model the SNDR is 61.04, 60.99 and 60.63 dB at typical, slow and fast, and the SFDR
 81.9, 78.9 and 79.2 dB. The DNL is 0.263 LSB in the worst of 30 mismatch samples of the
-extracted array, and 0.15 LSB or less in 28 of them.
+extracted array, and under 0.16 LSB in the other 28.
 
 Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical,
 with the logic as synthesised kit gates on transistors.
