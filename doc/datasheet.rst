@@ -494,6 +494,51 @@ at two tones, 59 cycles (14.40 kHz, near the 14.3 kHz of the published design) a
 (497.8 kHz, near Nyquist), and measure/spectrum.py takes SNDR and SFDR from the codes. The
 SNDR and SFDR rows use the first tone.
 
+.. figure:: plots/model_spectrum.png
+
+   Spectra of the two tones on the model at typical (``make model``, parameters from the
+   extracted cdac and the schematic blocks; plotted by ``make model-plots``).
+
+.. list-table:: Model bench (CI run of 2026-12-25, 1.08 V)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - SNDR at 14.40 kHz
+     - 61.04 dB
+     - 60.99 dB
+     - 60.63 dB
+   * - SFDR at 14.40 kHz
+     - 81.9 dB
+     - 78.9 dB
+     - 79.2 dB
+   * - top plates at 14.40 kHz, lowest and highest
+     - 22.3 and 977.9 mV
+     - 21.6 and 978.2 mV
+     - 22.8 and 977.5 mV
+   * - SNDR at 497.8 kHz
+     - 55.51 dB
+     - 51.70 dB
+     - 55.15 dB
+   * - SFDR at 497.8 kHz
+     - 57.8 dB
+     - 52.6 dB
+     - 57.6 dB
+   * - top plates at 497.8 kHz, lowest and highest
+     - 28.2 and 973.1 mV
+     - 28.2 and 973.0 mV
+     - 28.2 and 973.1 mV
+
+Near Nyquist the input moves by up to a full scale between samples, so the N array kicks vcm
+in every conversion and the P plate tracks a fast input through an on-resistance that rises
+with the input. The second harmonic at 4 kHz (bin 18) then limits the SFDR, and the SNDR falls
+to 51.7 dB at slow, below the 55 dB that the specification asks at the tone near 14.3 kHz.
+Neither plate leaves the rails at either tone: the kick of vcm moves top_n toward mid-scale,
+not away from it, so the estimate by hand of design-review case R18, about 0.1 V beyond the
+rails, does not hold on the model.
+
 Reference and vcm
 -----------------
 
