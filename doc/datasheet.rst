@@ -533,7 +533,7 @@ SNDR and SFDR rows use the first tone.
 
 Near Nyquist the input moves by up to a full scale between samples, so the N array kicks vcm
 in every conversion and the P plate tracks a fast input through an on-resistance that rises
-with the input. The second harmonic at 4 kHz (bin 18) then limits the SFDR, and the SNDR falls
+with the input. The second harmonic, folded to 4.4 kHz (bin 18), then limits the SFDR, and the SNDR falls
 to 51.7 dB at slow, below the 55 dB that the specification asks at the tone near 14.3 kHz.
 Neither plate leaves the rails at either tone: the kick of vcm moves top_n toward mid-scale,
 not away from it, so the estimate by hand of design-review case R18, about 0.1 V beyond the
