@@ -344,7 +344,7 @@ the drawn and extracted array and the other blocks as schematics with estimated 
      - extracted cdac
      - cdac_fixed
 
-All four planted faults fail their rows in the same run: comparator_wide_integration_caps
+Every planted fault fails its row in the same run: comparator_wide_integration_caps
 (decision 21.3 ns at slow), drivers_enabled_through_k0 (15 LSB in continuous conversion),
 bootstrap_p_small_boost (SNDR 15.6 dB at typical) and dac_n_wrong_half (219,382 failed checks
 of the logic testbench), and on signoff/cdac.toml axis_row_without_bottom_vias fails LVS.

@@ -11,27 +11,31 @@ capdualsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG
 
 ## Results
 
-Figures from `signoff run signoff/adc.toml` in the run of .ci/run on a clean clone, 2026-12-25. The cdac (both arrays and their switches) comes from its extracted layout; the drivers, bootstraps, comparator and vcm_ref are schematics with estimated wire loads, so signoff labels each row "on the schematic". The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), at 1.08 V unless named. Rows not met or not yet measured are on the pending list.
+Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` in the run of .ci/run on a clean clone, 2026-12-25. The cdac (both arrays and their switches) comes from its extracted layout; the drivers, bootstraps, comparator and vcm_ref are schematics with estimated wire loads, so signoff labels each row "on the schematic". The SNDR and agreement rows come from the real-number model with its parameters from block runs at the same corner. The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), at 1.08 V unless named. Rows not met are on the pending list; the datasheet has every row with its corner and bench.
 
 | row | limit | figure | worst corner | from | bench |
 |---|---|---|---|---|---|
 | static code error, eight inputs | at most 2 LSB | 1 LSB at every corner | all | extracted array | static |
 | top plates above ground, whole cycle | at least 0 mV | -2.96 mV, not met (pending) | slow | extracted array | static |
-| top plates below vdd, whole cycle | at least 0 mV | 11.0 mV | fast | extracted array | static |
+| top plates below vdd, whole cycle | at least 0 mV | 9.6 mV | fast | extracted array | static |
 | whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | extracted array | whole |
-| continuous conversion, 0 V and 749.512 mV (own row) | at most 2 LSB | 2 LSB | typical | extracted array | continuous |
-| top plates at 1.32 V, whole cycle (own rows) | at least 0 mV | -16.9 mV, not met (pending); 303.9 mV below vdd | slow; fast | extracted array | rails |
-| bootstrap device voltage at 1.32 V (own row) | at most 1.65 V | 1.598 V | slow | extracted array | bootstrap |
-| bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 28.7 ns; 0.193 LSB; 228 mV, from `signoff sim signoff/adc.toml bootstrap` at each corner after the CI run, once the bench's lift lines carried their wire loads (the CI run read 0.135 LSB and 117 mV) | fast; slow; slow | extracted array | bootstrap |
 | comparator offset sigma | at most 4 mV | 2.44 mV, 30 samples | slow | schematic | comparator_offset |
 | comparator decision at 1 mV | at most 15 ns | 4.17 ns | slow | schematic | comparator_delay |
 | comparator noise, rms (an estimate from .noise) | at most 300 uV | 222.2 uV | fast, 85 C | schematic | comparator_noise |
 | DNL under mismatch | at most 0.5 LSB (stretch 0.3) | 0.263 LSB, 30 samples | typical | extracted array | cdac_dnl |
-| total power with reference current | at most 90 uW | 63.0 uW (logic 28.8) | typical, 1.2 V | extracted array | whole |
-| cdac alone: DRC, LVS, fixed top-plate capacitance (signoff/cdac.toml) | 0, match, at most 5.3 units | 0, match, 4.4 units | fast | extracted array | cdac_fixed |
-| SNDR, SFDR (stretch), model agreement | 55 dB, 68 dB, 1 LSB | not measured: the model is not built |  | model | pending |
-| logic bench, reset test | 0 failures, 0 unknown bits | not measured: not built |  | RTL | pending |
-| flow slack and violations | at least 0 ns, 0 | not measured: the flow is not built |  | routed logic | pending |
+| SNDR, -0.5 dBFS at 14.40 kHz | at least 55 dB | 60.63 dB | fast | model | model |
+| SFDR (stretch) | at least 68 dB | 78.88 dB | slow | model | model |
+| model against transistors, static codes | at most 1 LSB | 1 LSB at every corner | all | model, extracted array | static |
+| total power with reference current | at most 90 uW | 67.3 uW (logic 28.5, reference 18.1) | typical, 1.2 V | extracted array | whole |
+| logic testbench, reset test | 0 failures, 0 unknown bits | 0, 0 (5036 conversions) | RTL | model | logic |
+| routed logic: setup and hold slack at slow and fast with a 5 % derate, route violations | at least 0 ns, 0 | 3.253 ns, 0.124 ns, 0 | slow Liberty | routed logic | flow |
+| continuous conversion, 0 V and 749.512 mV (own row) | at most 2 LSB | 1 LSB | typical | extracted array | continuous |
+| top plates at 1.32 V, whole cycle (own rows) | at least 0 mV | -16.5 mV, not met (pending); 302.2 mV below vdd | slow; fast | extracted array | rails |
+| bootstrap device voltage at 1.32 V (own row) | at most 1.65 V | 1.598 V | slow | extracted array | bootstrap |
+| bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 28.7 ns; 0.194 LSB; 228 mV | fast; slow; slow | extracted array | bootstrap |
+| cdac alone: DRC, LVS, fixed top-plate capacitance (signoff/cdac.toml) | 0, match, at most 5.3 units | 0, match, 4.43 units | fast | extracted array | cdac_fixed |
+
+Five planted faults are caught in the same run: in the circuits comparator_wide_integration_caps and bootstrap_p_small_boost (which takes the model's SNDR to 15.6 dB), in the layout axis_row_without_bottom_vias, and in the logic dac_n_wrong_half and drivers_enabled_through_k0.
 
 ## Ports
 
@@ -71,11 +75,11 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts 
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 the spec stage of signoff/adc.toml took 31 min on 8 cores, set by the two whole runs (about 28 min each with every core busy), and the whole of .ci/run took about 40 min; this is past the 30-minute aim (design-review case R17). The bootstrap bench's operating point converges only through ngspice's transient fallback, which signoff notes.
+Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 the spec stage of signoff/adc.toml took 24.1 min on 8 cores, set by the two whole runs, the faults stage 3.6 min, and the whole of .ci/run 28.4 min of wall time and 127 min of CPU, inside the 30-minute aim (design-review case R17). An earlier run of the same benches took about 40 min, so the wall time depends on what else shares the cores.
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
-| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion | code_error_lsb, top_low_mv, top_high_mv | about 6 min a corner on two processes |
+| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion; then the model's parameters at the corner and the model on the same inputs | code_error_lsb, top_low_mv, top_high_mv, model_error_lsb | about 6.5 min a corner on two processes |
 | whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 17 min a run |
 | continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V and of 749.512 mV after one reset, vcm carried from one to the next (design-review cases S1 and R15) | code_error_lsb, vcm_step_mv | about 4 min a corner on two processes |
 | rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the load edge; its rows run at 1.32 V | top_low_mv, top_high_mv | about 2.5 min a corner on two processes |
@@ -84,6 +88,9 @@ Each bench runs one ngspice process on one thread per run. The times are those o
 | comparator_delay | deck | 1 mV after a -50 mV decision, estimated wire loads | decision_ns, tail_vds_mv | 4 s |
 | comparator_noise | deck | .noise of the preamp, and the latch's integrating nodes referred through the preamp gain; an estimate | noise_uv | 1 s a corner |
 | cdac_dnl | command, `benches/cdac_dnl.py` | AC share of each cdac line on its floating top plate under the kit's cap_cmim mismatch, less a run with every bottom at ground, then the DNL of the transfer of both arrays, on the extracted array | dnl_lsb | 2.6 s a sample |
+| model | command, `benches/model.py` | block runs at the corner for the model's parameters (extracted cdac, bootstraps, comparator, vcm_ref), then the model in Icarus on a -0.5 dBFS sine of 4096 results at 14.40 kHz and at 497.8 kHz | sndr_db, sfdr_db, the Nyquist tone's, top-plate extremes, every parameter | about 1.3 min a corner, 2.5 min of CPU |
+| logic | command, `benches/logic.py`, no corners | the self-checking testbench of sar_logic around the model (5036 conversions, fixed seed) and the reset test, in Icarus | failures, reset_unknowns | about 70 s |
+| flow | command, `flow/run.sh`, no corners | the kit's stock OpenROAD flow on sar_logic, then OpenSTA on the routed logic at the slow and fast Liberty corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, area and power | about 2 min on two cores |
 | cdac_fixed | deck, signoff/cdac.toml | AC share of all bottoms of one side on its floating top plate, extracted cdac alone | top_p_fixed_units, top_n_fixed_units | about 1 s a corner |
 
 ## Layout of the repository
