@@ -77,8 +77,8 @@ table says so, and the item is on the pending list.
      - The logic was budgeted at 25 uW, less than its flip-flop clock pins alone draw.
      - Margin on power
      - DAC and data flip-flops are clock-gated with sg13g2_lgcp_1. Logic budget 35 uW.
-     - whole (total_uw at typical and 1.2 V, with the logic's share printed): 62.4 uW, of
-       which the logic draws 29.7 uW, in ``signoff run signoff/adc.toml`` on the schematic.
+     - whole (total_uw at typical and 1.2 V, with the logic's share printed): 67.3 uW, of
+       which the logic draws 28.5 uW, in the CI run of 2026-12-25 on the extracted array.
    * - R9
      - The whole converter with gate-level logic runs far longer than planned, and a fault aimed
        at static would rerun it at every corner.
@@ -185,7 +185,8 @@ table says so, and the item is on the pending list.
      - CI took 27.5 min on 8 cores and would grow with the drawn array and new benches.
      - Misses the CI aim
      - Faults aim at short benches; long sweeps are make targets with recorded results.
-     - README keeps each bench's CPU time and the CI wall time.
+     - README keeps each bench's CPU time and the CI wall time: 28.4 min on 8 cores in the CI
+       run of 2026-12-25, with the model, logic and flow benches added.
    * - R18
      - vcm moves by about 0.24 of an input step, so after a full-scale step the next code is
        112 LSB off, and near Nyquist top_n can leave the rails.
