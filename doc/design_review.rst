@@ -142,7 +142,7 @@ table says so, and the item is on the pending list.
        and short them together while the plates track, so the charge that a plate holds never
        includes gate charge taken at VIN; five MIM units on the P input stand in for the gate's
        linear part.
-     - static: 0 LSB at every corner on the schematic array, 1 LSB at typical on the extracted
+     - static: 0 LSB at every corner on the schematic array, 1 LSB at every corner on the extracted
        one; ``make transfer``: 32 more inputs at typical, every code right, INL 0.019 LSB by the
        plate residue (datasheet, Transfer).
    * - R12
