@@ -143,8 +143,9 @@ table says so, and the item is on the pending list.
        includes gate charge taken at VIN; five MIM units on the P input stand in for the gate's
        linear part.
      - static: 0 LSB at every corner on the schematic array, 1 LSB at every corner on the extracted
-       one; ``make transfer``: 32 more inputs at typical, every code right, INL 0.019 LSB by the
-       plate residue (datasheet, Transfer).
+       one. ``make transfer``, 32 more inputs at typical: every code right and an INL of 0.019 LSB
+       by the plate residue on the schematic array; codes within 1 LSB and an INL of 0.19 LSB on
+       the extracted one (datasheet, Transfer).
    * - R12
      - Without the precharge, bootstrap_bottom's gate rose in about 1.2 ns at fast, -20 C,
        1.32 V, so a line left at 0 V saw 1.75 to 2 V from gate to source.
