@@ -756,10 +756,13 @@ drain-source voltage of a switch or a bootstrap device passes 1.60 V at 1.32 V a
 crossing (row bootstrap_stress; the largest is 1.598 V at slow, 1.32 V). Gate to bulk reaches
 2.23 V and junction reverse bias 2.25 V at 1.32 V, since a bootstrapped gate holds VIN + VDD
 over a vss bulk for the whole track; they are printed apart and not judged against 1.65 V. The
-bench also prints the largest forward bias of a junction. In bootstrap_bottom the boosted well
-falls below vdd while the gate draws its charge through the resistor, by up to 0.43 V at fast,
-1.32 V and 0.24 V at typical, 1.08 V, so the p+ at vdd in that well conducts for a moment. This
-is not a row and its effect has not been analysed; the pending list keeps it. top_p is within
+bench also prints the largest forward bias of a junction. bootstrap_bottom gives part of its
+boost charge to the gates of all the bottom switches, so at the end of a track its capacitor
+holds 0.82 V instead of vdd (fast, 1.32 V). When its bottom plate returns to ground, the
+capacitor's top, which is also the well of its recharge device, falls 0.43 V below vdd, and
+the source of that device at vdd is forward biased for about a nanosecond until it turns on
+(0.24 V at typical, 1.08 V). This is not a row and its substrate current has not been analysed;
+the pending list keeps it. top_p is within
 0.19 LSB of the input pin at the sampling instant after a full-scale step at slow, -20 C,
 1.08 V (row bootstrap_track). After a full-scale step top_n settles onto vcm through
 bootstrap_n within 203 ns of its gate's start at slow, -20 C, 1.08 V (189 ns at typical), inside
