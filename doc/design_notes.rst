@@ -221,3 +221,41 @@ sits 1.2 mV below VREF/2 at 0 V input instead of 2.7 mV, but at 749.512 mV it st
 the divider's resistance, so it is not a mean current through the divider, and it stays on
 the pending list. The continuous row, three conversions, reads 1 LSB at typical (``signoff sim
 signoff/adc.toml continuous --corner typical``).
+
+Where the top plates dip below ground
+-------------------------------------
+
+The lowest top-plate figures of the CI run of 2026-12-25 were traced to their instants in the
+waveform tables of the static and rails runs (0 V input unless named). No change was made.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lowest top_p
+     - Instant
+   * - static, typical
+     - -1.12 mV
+     - release of rst_n (60.5 ns)
+   * - static, slow
+     - -2.96 mV
+     - release of rst_n (60.5 ns)
+   * - static, fast
+     - -1.24 mV
+     - k = 4 of the first conversion (598.7 ns)
+   * - rails, 1.32 V, every corner
+     - -1.27, -2.72 and -1.85 mV
+     - k = 4 of the first conversion
+   * - rails, 1.32 V, slow, 1.0 V input (top_n)
+     - -16.5 mV
+     - k = 4 of the first conversion (601.6 ns)
+
+The benches assert rst_n 1 ns into the run and release it at 60 ns, less than one clock
+period. In that time top_p has not come back from the step of the lines at the assertion,
+because the P lift returns slowly through its long device and the P switch gate is not yet
+boosted, so at typical and slow the figure is the plate still settling from power-on. After
+the release the next dips at typical are -0.76 mV at k = 4, -0.41 mV in the tracking cycle and
+about -0.3 mV at the start of priming and at the sampling instant. At k = 4 drive rises, the
+tri-stated drivers take the initial state and the comparator's input switches join the preamp
+gates to the plates, so the next change must look at those three, and a minimum reset width
+in the datasheet would take the power-on part out of the figure.
