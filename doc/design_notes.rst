@@ -259,3 +259,15 @@ about -0.3 mV at the start of priming and at the sampling instant. At k = 4 driv
 tri-stated drivers take the initial state and the comparator's input switches join the preamp
 gates to the plates, so the next change must look at those three, and a minimum reset width
 in the datasheet would take the power-on part out of the figure.
+
+The dip at k = 4 was then taken apart in scratch copies of the static run at 0 V input
+(typical, time step limited to 20 ps, where the same event reads -0.76 mV). It is the falling
+gate of the comparator's P-side input switch Xswitch_pp (4 x 0.5 um), which couples about
+16 fC into the held top_p before the tri-stated drivers lift it. With that device at minimum
+size the plate kept +0.95 mV at k = 4. Slowing the first inverter of the comparator's connect
+buffer, so that the switch gate falls after the DAC lines have moved, left +0.03 mV (0.3 ns
+later) and +0.45 mV (2.6 ns later). Neither went into the design. At 1.0 V input the N lines
+pull top_n to within 1.9 mV of ground at slow by the same edge, so a later kick would land on
+top_n instead, and the earlier dips of about -0.3 to -0.4 mV, where top_p follows vin below
+ground through the 200 Ohm source while the switches and bootstraps draw their charge, remain
+either way.
