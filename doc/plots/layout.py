@@ -14,14 +14,14 @@ HIDDEN = {"Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2", "Vmim", 
           "GatPoly", "Substrate", "EdgeSeal", "PR_boundary"}
 
 
-def main(source, target, width=900, height=1000):
+def main(source, target, width=900, height=1000, hidden=HIDDEN):
     view = lay.LayoutView()
     view.load_layout(str(source), True)
     colours = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if colours.is_file():
         view.load_layer_props(str(colours))
     for layer in view.each_layer():
-        if layer.source_name in HIDDEN or layer.name.split(".")[0] in HIDDEN:
+        if layer.source_name in hidden or layer.name.split(".")[0] in hidden:
             layer.visible = False
     view.max_hier()
     view.zoom_fit()
