@@ -75,7 +75,7 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts 
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 the spec stage of signoff/adc.toml took 24.1 min on 8 cores, set by the two whole runs, the faults stage 3.6 min, and the whole of .ci/run 28.4 min of wall time and 127 min of CPU, inside the 30-minute aim (design-review case R17). The CI run before it, with fewer benches, took about 40 min, so the wall time depends on what else shares the cores.
+Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 the spec stage of signoff/adc.toml took 24.1 min on 8 cores, set by the two whole runs, the faults stage 3.6 min, and the whole of .ci/run 28.4 min of wall time and 127 min of CPU, inside the 30-minute aim (design-review case R17). A second run of .ci/run later that day, after changes to documents, comments and the pending list only, took 26.8 min and gave the same figures. The CI run before it, with fewer benches, took about 40 min, so the wall time depends on what else shares the cores.
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
