@@ -6,7 +6,7 @@
 Xtop vref vcm vss rhigh w=1u l=37u
 Xbot vcm vss vss rhigh w=1u l=37u
 
-* decoupling, about 20 pF so that one n-side sample moves vcm little (tau near 0.65 us)
+* decoupling, about 20 pF so that one n-side sample moves vcm little (tau near 0.7 us with the 27 kOhm that the model bench measures)
 Xcd1 vcm vss cap_cmim w=60u l=75u
 Xcd2 vcm vss cap_cmim w=60u l=75u
 Xcd3 vcm vss cap_cmim w=60u l=75u
