@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converter import PERIOD_NS, ROOT, deck, run, typical
+from benches.converter import ROOT, deck, run, typical, window_stop_ns
 from measure.codes import code_error, conversions, ideal_code, result_of
 from measure.waves import column, read_table, value_at
 
@@ -30,8 +30,7 @@ VECTORS.update(track_p="v(xadc.track_p)", vcm="v(xadc.vcm)", top_n="v(xadc.xcore
 
 def convert(folder, count):
     """Run count conversions of each input after a reset; return (input, ideal, results) each."""
-    # release, two priming cycles, three to the first sampling instant, then the conversions
-    stop = 60 + (19 + 14 * (count - 1)) * PERIOD_NS
+    stop = window_stop_ns(count)
     logic = ROOT / "benches/sar_logic_cosim.spice"
     decks = [(f"continuous_{index}",
               deck(f"continuous conversion at {vin * 1e3:.3f} mV", logic, vin, stop,

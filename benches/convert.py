@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converter import PERIOD_NS, ROOT, deck, run, typical
+from benches.converter import ROOT, deck, result_stop_ns, run, typical
 from benches.static import VECTORS
 from measure.codes import first_result, ideal_code
 from measure.waves import column, read_table
@@ -14,7 +14,7 @@ from measure.waves import column, read_table
 
 def main(folder, vin):
     folder = typical(folder)
-    stop = 60 + 19 * PERIOD_NS
+    stop = result_stop_ns()
     run(folder, [("convert", deck(f"conversion at {vin} V", ROOT / "benches/sar_logic_cosim.spice",
                                   vin, stop, "convert.txt", VECTORS, reset_edge=True))], jobs=1)
     table = read_table(folder / "convert.txt")

@@ -8,6 +8,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 1e3 / 14
+
+# rst_n is held low for RESET_CYCLES clock periods with the clock running, the reset that
+# the datasheet asks for, and released in the low phase of the clock
+RESET_CYCLES = 4
+CLOCK_START_NS = 2.0
+RELEASE_NS = CLOCK_START_NS + (RESET_CYCLES + 0.75) * PERIOD_NS
+# rising clock edges after the release: the first sampling instant is edge 7, the first
+# result loads on edge 18, and each further conversion adds 14
+FIRST_SAMPLE_EDGE = 7
+FIRST_LOAD_EDGE = 18
+CONVERSION_EDGES = 14
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -30,7 +41,7 @@ Rvdd vdd_source vdd 1
 Vvddd vddd_source 0 {vdd}
 Rvddd vddd_source vddd 1
 
-* clock and reset; the first rising clock edge comes after the release
+* clock, running through reset, and reset
 Vclk clk_source 0 pulse(0 {vdd} {clock_delay}n 1n 1n {clock_high}n {period}n)
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl({reset})
@@ -110,8 +121,22 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge=False,
-         max_step_ns=1.0):
+def edge_ns(number):
+    """Start of the number-th rising clock edge after the release of rst_n."""
+    return RELEASE_NS + (number - 0.75) * PERIOD_NS
+
+
+def result_stop_ns(conversions=1):
+    """End of a run that reads the result of its last conversion, half a cycle after it loads."""
+    return edge_ns(FIRST_LOAD_EDGE + CONVERSION_EDGES * (conversions - 1) + 1) + 0.5 * PERIOD_NS
+
+
+def window_stop_ns(conversions=1):
+    """End of a run whose top-plate window reaches the sampling instant after its last result."""
+    return edge_ns(FIRST_SAMPLE_EDGE + CONVERSION_EDGES * conversions) + 10.0
+
+
+def deck(title, logic, vin, stop_ns, table, vectors, reset_edge=False, max_step_ns=1.0):
     """Deck text: signoff's header and cells, the converter, the board and the run.
 
     vectors maps each table column to what ngspice saves for it. The co-simulated logic
@@ -130,8 +155,8 @@ def deck(title, logic, vin, stop_ns, table, vectors, release_ns=60.0, reset_edge
     text.append(SOURCES.format(
         vin=f"{vin:.9g}", vref=f"{vref:.9g}", vdd=f"{vdd:.9g}", data=DATA, mid=f"{0.5 * vref:.9g}",
         bottoms=" ".join(f"v(xadc.xcore.b{line})={vin:.9g}" for line in SAMPLED_BOTTOMS),
-        clock_delay=f"{release_ns + 0.5 * PERIOD_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
-        period=f"{PERIOD_NS:.4f}", reset=reset_pwl(vdd, release_ns, reset_edge),
+        clock_delay=f"{CLOCK_START_NS:.4f}", clock_high=f"{0.5 * PERIOD_NS - 1:.4f}",
+        period=f"{PERIOD_NS:.4f}", reset=reset_pwl(vdd, RELEASE_NS, reset_edge),
         data_loads="\n".join(f"Xload_data{bit} data{bit}_out data{bit} vddd 0 sg13g2_buf_1"
                              for bit in range(10))))
     lets = "\n".join(f"let {name} = {saved}" for name, saved in vectors.items() if name != saved)

@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import continuous
-from benches.converter import PERIOD_NS, ROOT, SAMPLED_BOTTOMS, deck, run, typical
+from benches.converter import ROOT, SAMPLED_BOTTOMS, deck, result_stop_ns, run, typical
 from measure.codes import ideal_code
 from measure.waves import column, read_table
 
@@ -36,7 +36,7 @@ def leaked_state(text):
 def main(folder):
     folder = typical(folder, VDD)
 
-    stop = 60 + (19 + 14 * (CONVERSIONS - 1)) * PERIOD_NS
+    stop = result_stop_ns(CONVERSIONS)
     text = deck(f"release after a long reset, {OLD_V} V held, {INPUT_V} V at the input",
                 ROOT / "benches/sar_logic_cosim.spice", INPUT_V, stop, "long_reset.txt",
                 continuous.VECTORS, reset_edge=True)

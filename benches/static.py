@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model, model_parameters
-from benches.converter import PERIOD_NS, ROOT, deck, run
+from benches.converter import ROOT, deck, run, window_stop_ns
 from measure import static
 from measure.codes import model_error
 from measure.spectrum import SpectrumError
@@ -13,7 +13,7 @@ from measure.spectrum import SpectrumError
 # code centres of the ideal floor transfer, mV
 INPUTS_MV = (0.0, 3.418, 250.488, 499.512, 500.488, 749.512, 996.582, 1000.0)
 
-VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk", "rst_n")}
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vin", "vref_source", "vdd", "valid", "clk", "rst_n")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
 VECTORS.update(track_p="v(xadc.track_p)", gate_p="v(xadc.xcore.gate_p)", top_p="v(xadc.xcore.top_p)",
                top_n="v(xadc.xcore.top_n)", vcm="v(xadc.vcm)")
@@ -24,7 +24,7 @@ def convert(inputs_mv, prefix):
     top-plate extremes of all of them."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     logic = ROOT / "benches/sar_logic_cosim.spice"
-    stop = 60 + 19 * PERIOD_NS
+    stop = window_stop_ns()
     decks = [(f"{prefix}_{index}",
               deck(f"conversion at {millivolts} mV", logic, millivolts * 1e-3, stop,
                    f"{prefix}_{index}.txt", VECTORS, reset_edge=True))

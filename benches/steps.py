@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converter import PERIOD_NS, ROOT, deck, run
+from benches.converter import FIRST_SAMPLE_EDGE, PERIOD_NS, ROOT, deck, edge_ns, run, window_stop_ns
 from measure.codes import conversions, ideal_code, result_of
 from measure.stress import connections, mapped, subcircuit, worst
 from measure.top_plate import extremes
@@ -72,11 +72,9 @@ def main():
     renamed = [(name, *[net if net in ("0", "vss") else column_name(net) for net in terminals])
                for name, *terminals in parts]
 
-    # release at 60 ns, first clock edge half a period later, two priming cycles; the step
-    # comes a cycle after the first sampling instant, so conversion 1 is of the old input
-    first_sample = 60 + 6.5 * PERIOD_NS
-    step_ns = first_sample + PERIOD_NS
-    stop = 60 + (19 + 14 * after) * PERIOD_NS
+    # the step comes a cycle after the first sampling instant, so conversion 1 is of the old input
+    step_ns = edge_ns(FIRST_SAMPLE_EDGE) + PERIOD_NS
+    stop = window_stop_ns(after + 1)
     decks = []
     for direction, (start, end) in directions.items():
         text = deck(f"{direction} step, {start} V to {end} V", ROOT / "benches/sar_logic_cosim.spice",

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converter import PERIOD_NS, ROOT, deck, run, typical
+from benches.converter import ROOT, deck, result_stop_ns, run, typical
 from benches.static import VECTORS
 from measure import transfer
 
@@ -26,7 +26,7 @@ def main(folder):
     typical(folder)
 
     logic = ROOT / "benches/sar_logic_cosim.spice"
-    stop = 60 + 19 * PERIOD_NS
+    stop = result_stop_ns()
     decks = [(f"transfer_{index:02d}",
               deck(f"transfer conversion of code centre {code}", logic, (code + 0.5) / 1024 * VREF, stop,
                    f"transfer_{index:02d}.txt", VECTORS, reset_edge=True))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.converter import PERIOD_NS, ROOT, deck, run
+from benches.converter import ROOT, deck, result_stop_ns, run
 from measure import whole
 
 # centre of code 341
@@ -22,7 +22,7 @@ def main():
     logic = ROOT / "build/synth/sar_logic.spice"
     if not logic.is_file():
         raise SystemExit(f"{logic} is missing: run make synth")
-    stop = 60 + 19 * PERIOD_NS
+    stop = result_stop_ns()
     run(folder, [("whole", deck("whole converter, gate-level logic", logic, INPUT_V, stop,
                                 "whole.txt", VECTORS, max_step_ns=0.1))], jobs=1)
     whole.main(folder)

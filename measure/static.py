@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .codes import code_error, first_result, ideal_code
-from .top_plate import cycle_window, extremes
+from .top_plate import cycle_window, extremes, lowest_of
 from .waves import column, read_table, value_at
 
 INPUTS = 8
@@ -16,7 +16,7 @@ def main(folder, prefix="static", inputs=INPUTS):
     if len(tables) != inputs:
         raise SystemExit(f"{prefix}: {len(tables)} conversion tables in {folder}, expected {inputs}")
 
-    pairs, lows, margins, results = [], [], [], []
+    pairs, lows, margins, pins, results = [], [], [], [], []
     for path in tables:
         table = read_table(path)
         vdd = column(table, "vdd")[0]
@@ -27,15 +27,19 @@ def main(folder, prefix="static", inputs=INPUTS):
         ideal = ideal_code(vin, vref)
         pairs.append((code, ideal))
         results.append((vin, code))
-        lowest, margin = extremes(table, *cycle_window(table, 0.5 * vdd))
+        window = cycle_window(table, 0.5 * vdd)
+        lowest, margin = extremes(table, *window)
+        pin = lowest_of(table, "vin", *window)
         lows.append(lowest)
         margins.append(margin)
-        print(f"vin {vin * 1e3:9.3f} mV  code {code:4d}  ideal {ideal:4d}  "
-              f"top low {lowest * 1e3:8.3f} mV  below vdd {margin * 1e3:8.3f} mV  valid {int(valid)}")
+        pins.append(pin)
+        print(f"vin {vin * 1e3:9.3f} mV  code {code:4d}  ideal {ideal:4d}  top low {lowest * 1e3:8.3f} mV  "
+              f"vin pin low {pin * 1e3:8.3f} mV  below vdd {margin * 1e3:8.3f} mV  valid {int(valid)}")
 
     print(f"code_error_lsb = {code_error(pairs)}")
     print(f"top_low_mv = {min(lows) * 1e3:.4f}")
     print(f"top_high_mv = {min(margins) * 1e3:.4f}")
+    print(f"vin_low_mv = {min(pins) * 1e3:.4f}")
     return results
 
 

@@ -1,20 +1,23 @@
 """Top-plate extremes over the whole conversion cycle."""
 
-from .codes import load_edges
+from .codes import sampling_instants
 from .waves import WaveError, column, crossings
 
 
-def cycle_window(table, threshold):
-    """From the release of rst_n to the clock edge that loads the first result.
+def cycle_window(table, threshold, conversions=1):
+    """From the release of rst_n to the sampling instant after the last of conversions results.
 
-    This takes in the priming cycles, tracking, hold and conversion, and the return of the
-    array at the start of the load cycle is the next conversion's.
+    This takes in the priming cycles, tracking, hold and every conversion, and also the return
+    of the array at each load edge and the tracking after it, which belong to every conversion
+    in continuous use.
     """
     releases = crossings(table["time"], column(table, "rst_n"), threshold, rising=True)
     if not releases:
         raise WaveError("rst_n is never released")
-    _, load, _ = load_edges(table, threshold)
-    return releases[0], load
+    instants = sampling_instants(table, threshold)
+    if len(instants) < conversions + 1:
+        raise WaveError(f"{len(instants)} sampling instants in the table, the window needs {conversions + 1}")
+    return releases[0], instants[conversions]
 
 
 def extremes(table, start, end):
@@ -27,3 +30,12 @@ def extremes(table, start, end):
     lowest = min(min(top_p[i], top_n[i]) for i in inside)
     margin = min(vdd[i] - max(top_p[i], top_n[i]) for i in inside)
     return lowest, margin
+
+
+def lowest_of(table, name, start, end):
+    """Lowest value of one column inside [start, end], in volts."""
+    times, values = table["time"], column(table, name)
+    inside = [values[i] for i, t in enumerate(times) if start <= t <= end]
+    if len(inside) < 2:
+        raise WaveError("fewer than two samples in the window")
+    return min(inside)
