@@ -308,7 +308,6 @@ let supply = v(vdd)
 let gate_bulk_v = 0
 let junction_reverse_v = 0
 let junction_forward_v = 0
-set worst_junction = none
 foreach side p n bottom
   let sample = v(track_$side)
   let gate = v(gate_$side)
@@ -345,30 +344,42 @@ foreach side p n bottom
     end
   end
 
-  * the boosted well over the substrate, p+ nodes in that well, n+ nodes below ground
+  * the boosted well over the substrate
   let across = vecmax(top)
   if across > junction_reverse_v
     let junction_reverse_v = across
   end
-  foreach node supply-top boost-top ctl-top zero-hold zero-bottom zero-mid zero-boost_mid zero-boost zero-gate zero-ctl zero-source
+
+  * forward bias: p+ nodes over the boosted well and over the vdd well, n+ nodes and the
+  * boosted well below the substrate
+  let forward = 0
+  set worst_junction = none
+  foreach node supply-top boost-top ctl-top hold-supply mid-supply keep-supply boost_mid-supply boost_keep-supply zero-top zero-hold zero-bottom zero-mid zero-boost_mid zero-boost zero-gate zero-ctl zero-source
     let across = vecmax($node)
-    if across > junction_forward_v
-      let junction_forward_v = across
-      set worst_junction = {$side}:$node
+    if across > forward
+      let forward = across
+      set worst_junction = $node
     end
   end
+  echo "junction_forward_{$side}_v = $&forward"
+  echo "largest forward bias in bootstrap_{$side}: $worst_junction"
+  if forward > junction_forward_v
+    let junction_forward_v = forward
+  end
 end
+
+* the switches' own n+ nodes below the substrate
+let line_forward_v = 0
 foreach node top_p top_n bn0 bn4 vin
   let across = vecmax(-v($node))
-  if across > junction_forward_v
-    let junction_forward_v = across
-    set worst_junction = $node
+  if across > line_forward_v
+    let line_forward_v = across
   end
 end
 echo "stress_v = $&stress_v"
 echo "gate_bulk_v = $&gate_bulk_v"
 echo "junction_reverse_v = $&junction_reverse_v"
 echo "junction_forward_v = $&junction_forward_v"
-echo "largest forward bias: $worst_junction"
+echo "line_forward_v = $&line_forward_v"
 .endc
 .end
