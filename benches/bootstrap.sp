@@ -51,7 +51,7 @@ Xvcm vref vcm 0 vcm_ref
 * the sizes of adc_core, which tests/test_bootstrap_bench.py holds equal
 Xboot_p vin track_p gate_p vdd 0 bootstrap gate_length=100u boost_size=20u
 Xboot_n vcm track_n gate_n vdd 0 bootstrap gate_length=2u boost_size=14u
-Xboot_bottom vin track_bottom gate_bottom vdd 0 bootstrap gate_length=50u boost_size=20u
+Xboot_bottom vin track_bottom gate_bottom vdd 0 bootstrap gate_length=50u boost_size=28u
 
 Xdac top_p top_n vin vcm gate_p gate_n gate_bottom
 + bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bplift bpbalance

@@ -9,7 +9,7 @@ Xvcm vref vcm vss vcm_ref
 * sampling switch gates
 Xboot_p vin track_p gate_p vdd vss bootstrap gate_length=100u boost_size=20u $ 12 ns rise at fast, -20 C, 1.32 V, so the 6.4 pF top_p follows the gate after a full-scale step; 20 um keeps the boost near 0.93 vdd for tracking at slow
 Xboot_n vcm track_n gate_n vdd vss bootstrap gate_length=2u boost_size=14u $ fast rise, top_n is near vcm when it closes; small, since vcm supplies most of this gate's charge
-Xboot_bottom vin track_bottom gate_bottom vdd vss bootstrap gate_length=50u boost_size=20u $ 25 ns rise at fast, -20 C, 1.32 V on the extracted switches, so the n bottoms move slowly enough for top_n to stay on vcm; 120 um took 80 ns at slow and the n bottoms still loaded vin while top_p tracked
+Xboot_bottom vin track_bottom gate_bottom vdd vss bootstrap gate_length=50u boost_size=28u $ 25 ns rise at fast, -20 C, 1.32 V on the extracted switches, so the n bottoms move slowly enough for top_n to stay on vcm; 120 um took 80 ns at slow and the n bottoms still loaded vin while top_p tracked; 28 um keeps 1.0 V on the capacitor at fast, 1.32 V after charging every bottom gate, where 20 um kept 0.82 V and forward biased the well
 
 Xdrive_b drive_b drive vdd vss sg13g2_inv_1
 

@@ -10,13 +10,16 @@ Xinvp hold sample vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 Xcb top bottom cap_cmim w={boost_size} l={boost_size} $ 14 um or more; each um2 adds 1.5 fF against the parasitics of the boosted side
 
 * recharge while holding
-Xchgn bottom hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ grounds the bottom plate within a cycle
+* The bottom plate is grounded no faster than the weak pass device can bring the boost node
+* down with top. A faster fall leaves the boost node above its well by up to 0.28 V at fast.
+Xchgn bottom hold vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrower holds the boost node up across xboffc
 Xchgp vdd boost top top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges top to vdd within a cycle
 
 * boost node
-* The recharge device takes its gate from this node and not from the slow switch gate,
-* so it turns off as soon as top starts to rise and no boost charge leaks back to vdd.
-Xpass boost ctl top top sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak: the boost node rises over a few ns, so part of its charge still comes from vdd and less from vin or vcm
+* The recharge device takes its gate from this node and not from the slow switch gate, so it
+* turns off early in the track. Until the boost node catches up with top it still returns
+* part of the boost charge to vdd.
+Xpass boost ctl top top sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak: 0.5/0.13 leaked the boost node up to 0.74 V between tracks at fast
 Xbottom vin boost bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes the bottom plate to vin within a few ns
 
 * pass control: tied to top while holding, to the bottom plate while tracking

@@ -746,31 +746,27 @@ rhigh resistor, whose length sets the rise for the line that the switch closes.
      - top_n, already near vcm when it closes
      - 3 to 5 ns
    * - bootstrap_bottom
-     - 50 um, 20 x 20 um
+     - 50 um, 28 x 28 um
      - all bottom switches, lines up to 1.6 pF
-     - 25 to 40 ns
+     - 26 to 44 ns
 
 The bootstrap bench drives the three instances with the drawn switches, the cdac lines, vcm_ref
 and the comparator as loads, through a full-scale step each way. No gate-source, gate-drain or
-drain-source voltage of a switch or a bootstrap device passes 1.60 V at 1.32 V at any corner or
-crossing (row bootstrap_stress; the largest is 1.598 V at slow, 1.32 V). Gate to bulk reaches
-2.23 V and junction reverse bias 2.25 V at 1.32 V, since a bootstrapped gate holds VIN + VDD
-over a vss bulk for the whole track; they are printed apart and not judged against 1.65 V. The
-bench also prints the largest forward bias of a junction. bootstrap_bottom gives part of its
-boost charge to the gates of all the bottom switches, so at the end of a track its capacitor
-holds 0.82 V instead of vdd (fast, 1.32 V). When its bottom plate returns to ground, the
-capacitor's top, which is also the well of its recharge device, falls 0.43 V below vdd, and
-the source of that device at vdd is forward biased for about a nanosecond until it turns on
-(0.24 V at typical, 1.08 V). This is not a row and its substrate current has not been analysed;
-the pending list keeps it. top_p is within
-0.19 LSB of the input pin at the sampling instant after a full-scale step at slow, -20 C,
-1.08 V (row bootstrap_track). After a full-scale step top_n settles onto vcm through
-bootstrap_n within 203 ns of its gate's start at slow, -20 C, 1.08 V (189 ns at typical), inside
-the 214 ns from k = 0 to the sampling instant, and stays at least 228 mV from either rail at
-every corner (design-review case R6, settle_n_ns of the bench). These figures come from the
-bootstrap bench in the CI run of 2026-12-25 and from ``make crossings``, on the extracted array.
-An earlier run with 10 fF less on the lift lines read top_n about 200 mV closer to the rails,
-so the bench's start state is on the pending list.
+drain-source voltage of a switch or a bootstrap device passes 1.61 V at 1.32 V (row
+bootstrap_stress; the largest is 1.600 V at slow, 1.32 V). Gate to bulk reaches 2.23 V and
+junction reverse bias 2.28 V at 1.32 V, since a bootstrapped gate holds VIN + VDD over a vss
+bulk for the whole track; they are printed apart and not judged against 1.65 V. No junction of
+a bootstrap is forward biased by more than 0.24 V (row bootstrap_junction, fast, 1.32 V),
+counting the boosted wells, whose p+ nodes are the recharge device's source at vdd and the
+boost node. The switches' own lines go at most 30 mV below ground (line_forward_v). top_p is
+within 0.16 LSB of the input pin at the sampling instant after a full-scale step at slow,
+-20 C, 1.08 V (row bootstrap_track). After a full-scale step top_n settles onto vcm through
+bootstrap_n within 196 ns of its gate's start at slow, -20 C, 1.08 V (181 ns at typical),
+inside the 214 ns from k = 0 to the sampling instant, and stays at least 185 mV from either
+rail at every corner (design-review case R6, settle_n_ns of the bench). These figures come from
+the bootstrap bench at the three corners and both supplies and at fast, -20 C, on the extracted
+array. An earlier run with 10 fF less on the lift lines read top_n about 200 mV closer to the
+rails, so the bench's start state is on the pending list.
 
 Crossings
 ---------

@@ -271,3 +271,62 @@ pull top_n to within 1.9 mV of ground at slow by the same edge, so a later kick 
 top_n instead, and the earlier dips of about -0.3 to -0.4 mV, where top_p follows vin below
 ground through the 200 Ohm source while the switches and bootstraps draw their charge, remain
 either way.
+
+Forward bias in the boosted wells
+---------------------------------
+
+The n-well of each bootstrap's PMOS devices is the capacitor's top node. At the end of a
+track bootstrap_bottom's 20 um capacitor held 0.82 V (fast, 1.32 V), so when its bottom plate
+returned to ground the well fell 0.43 V below the recharge device's source at vdd for about a
+nanosecond. Scratch copies of the bootstrap bench with the waveforms written out showed where
+the charge went. About half charged the gates of the bottom switches and their wiring, about
+80 fF. The rest flowed back to vdd through the recharge device while the boost node, behind
+the weak pass device, lagged top by about 0.5 V during the first 15 ns of the gate's rise.
+Every instance also put the boost node, the pass device's drain, up to 0.28 V over its well
+(bootstrap_p, fast, 1.32 V), because the bottom plate was grounded within half a nanosecond and
+top fell faster than the pass device could bring the boost node down.
+
+bootstrap_bottom now has a 28 um capacitor, which keeps 1.0 V at fast, 1.32 V, and the bottom
+plate's pull-down in every instance is 0.7 um wide instead of 1 um. A stronger pass device
+was tried first, but its leakage left the boost node at 0.74 V between tracks. A 0.5 um
+pull-down lowered the forward bias further but held the boost node up long enough to put
+1.61 V across the boost cascode of bootstrap_p at slow, 1.32 V.
+
+.. list-table:: Largest forward bias of a bootstrap junction (bootstrap bench, bootstrap schematic on the extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - 1.08 V, before
+     - 1.08 V, after
+     - 1.32 V, before
+     - 1.32 V, after
+   * - typical
+     - 0.242 V
+     - 0.136 V
+     - 0.280 V
+     - 0.162 V
+   * - slow
+     - 0.216 V
+     - 0.121 V
+     - 0.233 V
+     - 0.139 V
+   * - fast
+     - 0.341 V
+     - 0.197 V
+     - 0.426 V
+     - 0.241 V
+   * - fast, -20 C
+     - 0.260 V
+     - 0.143 V
+     - 0.301 V
+     - 0.176 V
+
+The boost reached by the bottom switches rose from 0.69 to 0.84 V at fast, 1.08 V, and their
+lines settle 18 ns sooner there. The largest stress stays at slow, 1.32 V (1.598 V before,
+1.600 V after), and top_n now stays 185 mV from vdd at slow, 1.08 V instead of 228 mV. In the
+rails bench at typical, 1.32 V, the codes are unchanged and the distance below vdd moved by
+less than 0.2 mV. The vin pin's dip at the sampling instant at 1.0 V input fell from 48 to
+34 mV, since the pull-down of bootstrap_p draws less from the pin through the bootstrap's input
+device. At 0 V input top_p went from -1.67 to -1.77 mV, about 11 ns after the bottom switches
+close at k = 0 while it floats. A scratch copy of that run at 0 V input with the new pull-down
+and the old capacitor read -1.67 mV, so the stronger bottom switches give the extra 0.1 mV.
