@@ -112,8 +112,8 @@ def top_rows(low_value, high_value):
     rows = []
     for index in range(600):
         time = index * 0.5e-9
-        track = VDD if time < 20e-9 or 30e-9 <= time < 50e-9 else 0.0
-        gate = VDD if time < 21e-9 or 31e-9 <= time < 51e-9 else 0.0
+        track = VDD if time < 20e-9 or 30e-9 <= time < 50e-9 or 170e-9 <= time < 190e-9 else 0.0
+        gate = VDD if time < 21e-9 or 31e-9 <= time < 51e-9 or 171e-9 <= time < 191e-9 else 0.0
         reset = VDD if time >= 10e-9 else 0.0
         top_p, top_n = 0.5, 0.5
         if index == 200:
@@ -132,7 +132,7 @@ def test_extremes_inside_cycle_window_only(tmp_path):
     table = read_table(write_table(tmp_path / "t.txt", names, rows))
     start, end = cycle_window(table, VDD / 2)
     assert start == pytest.approx(9.75e-9, abs=0.1e-9)
-    assert end == pytest.approx(155.5e-9, abs=0.1e-9)
+    assert end == pytest.approx(189.75e-9, abs=0.1e-9)
     lowest, margin = extremes(table, start, end)
     assert lowest == pytest.approx(0.002)
     assert margin == pytest.approx(VDD - 1.05)

@@ -1,28 +1,31 @@
 import pytest
 
-from measure.top_plate import cycle_window, extremes
+from measure.top_plate import cycle_window, extremes, lowest_of
 from measure.waves import WaveError
 from synthetic import VDD, clock
 
 STEP = 0.5e-9
-NAMES = ("time", "clk", "rst_n", "track_p", "gate_p", "top_p", "top_n", "vdd")
+NAMES = ("time", "clk", "rst_n", "track_p", "top_p", "top_n", "vin", "vdd")
+SAMPLES = (50e-9, 190e-9, 330e-9)
+TRACK = 20e-9
 
 
-def tracking(time, sample, delay=0.0):
-    """Reset until 10 ns, priming from 20 to 30 ns, then a track that ends at sample."""
-    time -= delay
-    return VDD if time < 20e-9 or 30e-9 <= time < sample else 0.0
+def tracking(time, samples):
+    """Reset until 10 ns, priming from 20 to 30 ns, then a 20 ns track before each sampling instant."""
+    if time < 20e-9:
+        return VDD
+    return VDD if any(sample - TRACK <= time < sample for sample in samples) else 0.0
 
 
-def rows(count=500, sample=50e-9):
-    """track_p falls between 49.5 and 50 ns and gate_p 1 ns later, between 50.5 and 51 ns;
-    the result loads on the clock edge at 155.5 ns."""
+def rows(count=800, samples=SAMPLES):
+    """Sampling instants (falls of track_p) at 49.75, 189.75 and 329.75 ns; the first result
+    loads on the clock edge at 155.5 ns and the second at 295.5 ns."""
     made = []
     for index in range(count):
         time = index * STEP
         made.append({"time": time, "clk": clock(time), "rst_n": VDD if time >= 10e-9 else 0.0,
-                     "track_p": tracking(time, sample), "gate_p": tracking(time, sample, 1e-9),
-                     "top_p": 0.5, "top_n": 0.5, "vdd": VDD})
+                     "track_p": tracking(time, samples), "top_p": 0.5, "top_n": 0.5, "vin": 0.2,
+                     "vdd": VDD})
     return made
 
 
@@ -34,15 +37,20 @@ def table(made, names=NAMES):
     return {name: [row[name] for row in made] for name in names}
 
 
-def window(made):
+def window(made, conversions=1):
     data = table(made)
-    return data, cycle_window(data, VDD / 2)
+    return data, cycle_window(data, VDD / 2, conversions)
 
 
-def test_window_runs_from_release_to_load_edge():
+def test_window_runs_from_release_to_second_sampling_instant():
     _, (start, end) = window(rows())
     assert start == pytest.approx(9.75e-9, abs=1e-12)
-    assert end == pytest.approx(155.5e-9, abs=1e-12)
+    assert end == pytest.approx(189.75e-9, abs=1e-12)
+
+
+def test_window_reaches_the_instant_after_the_last_result():
+    _, (_, end) = window(rows(), conversions=2)
+    assert end == pytest.approx(329.75e-9, abs=1e-12)
 
 
 def test_known_extremes_inside_window_only():
@@ -55,6 +63,49 @@ def test_known_extremes_inside_window_only():
     lowest, margin = extremes(data, start, end)
     assert lowest == pytest.approx(0.004)
     assert margin == pytest.approx(VDD - 1.03)
+
+
+def test_return_at_the_load_edge_and_the_next_track_are_inside():
+    made = rows()
+    at(made, 157e-9)["top_p"] = -0.02
+    at(made, 175e-9)["top_n"] = 1.2
+    data, (start, end) = window(made)
+    lowest, margin = extremes(data, start, end)
+    assert lowest == pytest.approx(-0.02)
+    assert margin == pytest.approx(VDD - 1.2)
+
+
+def test_end_just_inside_and_just_outside():
+    made = rows()
+    at(made, 189.5e-9).update(top_p=0.003, top_n=1.02)
+    at(made, 190e-9).update(top_p=0.001, top_n=1.07)
+    data, (start, end) = window(made)
+    lowest, margin = extremes(data, start, end)
+    assert lowest == pytest.approx(0.003)
+    assert margin == pytest.approx(VDD - 1.02)
+
+
+def test_start_just_inside_and_just_outside():
+    made = rows()
+    at(made, 9.5e-9).update(top_p=0.001, top_n=1.07)
+    at(made, 10e-9).update(top_p=0.003, top_n=1.02)
+    data, (start, end) = window(made)
+    lowest, margin = extremes(data, start, end)
+    assert lowest == pytest.approx(0.003)
+    assert margin == pytest.approx(VDD - 1.02)
+
+
+def test_further_conversions_widen_the_window():
+    made = rows()
+    at(made, 250e-9)["top_p"] = 0.006
+    at(made, 329.5e-9)["top_n"] = 1.04
+    at(made, 330e-9).update(top_p=0.002, top_n=1.07)
+    data, (start, end) = window(made)
+    assert extremes(data, start, end) == pytest.approx((0.5, VDD - 0.5))
+    data, (start, end) = window(made, conversions=2)
+    lowest, margin = extremes(data, start, end)
+    assert lowest == pytest.approx(0.006)
+    assert margin == pytest.approx(VDD - 1.04)
 
 
 @pytest.mark.parametrize("low, high", [("top_p", "top_n"), ("top_n", "top_p")])
@@ -78,14 +129,6 @@ def test_margin_uses_vdd_at_the_same_instant():
     assert extremes(data, start, end)[1] == pytest.approx(0.03)
 
 
-def test_window_ends_on_the_eleventh_edge():
-    made = rows()
-    at(made, 150e-9)["top_p"] = 0.007
-    at(made, 160e-9)["top_p"] = 0.001
-    data, (start, end) = window(made)
-    assert extremes(data, start, end)[0] == pytest.approx(0.007)
-
-
 def test_priming_and_tracking_are_inside_the_window():
     made = rows()
     at(made, 25e-9)["top_p"] = -0.05
@@ -96,14 +139,30 @@ def test_priming_and_tracking_are_inside_the_window():
     assert margin == pytest.approx(VDD - 1.5)
 
 
-def test_plate_before_the_release_is_not_counted():
+@pytest.mark.parametrize("first, second", [(-0.0004, -0.0003), (-0.0003, -0.0004)])
+def test_lowest_of_one_column(first, second):
     made = rows()
-    at(made, 9.5e-9)["top_p"] = -0.01
+    at(made, 100e-9)["vin"] = first
+    at(made, 180e-9)["vin"] = second
+    at(made, 5e-9)["vin"] = -0.01
+    at(made, 200e-9)["vin"] = -0.02
+    at(made, 120e-9)["top_p"] = -0.05
     data, (start, end) = window(made)
-    assert extremes(data, start, end)[0] == pytest.approx(0.5)
+    assert lowest_of(data, "vin", start, end) == pytest.approx(-0.0004)
 
 
-@pytest.mark.parametrize("missing", ["track_p", "clk", "rst_n"])
+def test_lowest_of_a_missing_column_fails():
+    data = table(rows(), [name for name in NAMES if name != "vin"])
+    with pytest.raises(WaveError):
+        lowest_of(data, "vin", 10e-9, 180e-9)
+
+
+def test_lowest_of_an_empty_window_fails():
+    with pytest.raises(WaveError):
+        lowest_of(table(rows()), "vin", 50.1e-9, 50.4e-9)
+
+
+@pytest.mark.parametrize("missing", ["track_p", "rst_n"])
 def test_missing_edge_column_fails(missing):
     with pytest.raises(WaveError):
         cycle_window(table(rows(), [name for name in NAMES if name != missing]), VDD / 2)
@@ -115,14 +174,29 @@ def test_missing_plate_or_supply_column_fails(missing):
         extremes(table(rows(), [name for name in NAMES if name != missing]), 50e-9, 150e-9)
 
 
+def test_no_release_fails():
+    made = rows()
+    for row in made:
+        row["rst_n"] = 0.0
+    with pytest.raises(WaveError):
+        cycle_window(table(made), VDD / 2)
+
+
 def test_no_sampling_edge_fails():
     with pytest.raises(WaveError):
-        cycle_window(table(rows(sample=1.0)), VDD / 2)
+        cycle_window(table(rows(samples=())), VDD / 2)
 
 
-def test_table_ending_before_the_load_edge_fails():
+def test_table_ending_before_the_second_sampling_instant_fails():
     with pytest.raises(WaveError):
-        cycle_window(table(rows(count=300)), VDD / 2)
+        cycle_window(table(rows(count=370)), VDD / 2)
+
+
+def test_table_ending_before_the_instant_after_the_last_result_fails():
+    made = rows(count=600)
+    assert cycle_window(table(made), VDD / 2)[1] == pytest.approx(189.75e-9, abs=1e-12)
+    with pytest.raises(WaveError):
+        cycle_window(table(made), VDD / 2, conversions=2)
 
 
 def test_window_without_samples_fails():
