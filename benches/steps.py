@@ -1,6 +1,8 @@
 """Full-scale input steps on the whole converter: design-review cases R2 (conversions to
-within 1 LSB after the step) and R4 (top plates over the whole cycle and the largest
-terminal-pair voltage of every switch, bootstrap device and comparator input device).
+within 1 LSB after the step), R4 (the largest terminal-pair voltage of every switch,
+bootstrap device and comparator input device) and R19 (both top plates and the vin pin over
+every conversion cycle, from the release of rst_n to the sampling instant after the last
+result).
 
 A command bench of the crossings configuration: `make steps` runs it at typical, and
 `make overstress` at fast, -20 C, 1.32 V and 1.08 V. STEPS_AFTER sets how many conversions
@@ -15,16 +17,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import FIRST_SAMPLE_EDGE, PERIOD_NS, ROOT, deck, edge_ns, run, window_stop_ns
-from measure.codes import conversions, ideal_code, result_of
+from measure.codes import conversions, ideal_code, result_of, sampling_instants
 from measure.stress import connections, mapped, subcircuit, worst
-from measure.top_plate import extremes
-from measure.waves import column, crossings, read_table, value_at
+from measure.top_plate import cycle_window, extremes, lowest_of
+from measure.waves import column, read_table, value_at
 
 CASES = {"full": {"up": (0.0, 1.0), "down": (1.0, 0.0)},
          "beyond": {"below": (-0.1, 0.003418), "above": (1.1, 0.996582)}}
 CIRCUITS = ROOT / "circuits"
 
-VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk", "rst_n")}
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vin", "vref_source", "vdd", "valid", "clk", "rst_n")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
 VECTORS.update(track_p="v(xadc.track_p)", top_p="v(xadc.xcore.top_p)", top_n="v(xadc.xcore.top_n)",
                vcm="v(xadc.vcm)")
@@ -60,6 +62,26 @@ def column_name(net):
     return "n_" + net.replace(".", "_")
 
 
+def cycles(table, threshold, count):
+    """(label, start, end) of the release of rst_n to the first sampling instant, then of each
+    of count conversions from its sampling instant to the next; neighbours share their ends."""
+    start, end = cycle_window(table, threshold, count)
+    bounds = [start] + sampling_instants(table, threshold)[:count + 1]
+    labels = ["release"] + [str(number) for number in range(1, count + 1)]
+    return list(zip(labels, bounds, bounds[1:]))
+
+
+def print_cycles(table, threshold, count):
+    """Both top plates and the vin pin over each row of cycles(), in mV."""
+    print("cycle    from (ns)  to (ns)  top_p low  top_p below vdd  top_n low  top_n below vdd  vin low")
+    for label, start, end in cycles(table, threshold, count):
+        low_p, margin_p = extremes(table, start, end, ("top_p",))
+        low_n, margin_n = extremes(table, start, end, ("top_n",))
+        pin = lowest_of(table, "vin", start, end)
+        print(f"{label:7s}  {start * 1e9:9.1f}  {end * 1e9:7.1f}  {low_p * 1e3:9.3f}  {margin_p * 1e3:15.3f}  "
+              f"{low_n * 1e3:9.3f}  {margin_n * 1e3:15.3f}  {pin * 1e3:7.3f}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     after = int(os.environ.get("STEPS_AFTER", "8"))
@@ -85,7 +107,7 @@ def main():
         decks.append((f"steps_{direction}", text))
     run(folder, decks, jobs=2)
 
-    lowest, margin, stress = [], [], []
+    lowest, margin, pins, stress = [], [], [], []
     for direction in directions:
         table = read_table(folder / f"steps_{direction}.txt")
         threshold = 0.5 * vdd
@@ -103,11 +125,17 @@ def main():
                 settled = number - 1
         print(f"{direction}: first conversion within 1 LSB after the step: "
               f"{settled if settled is not None else 'none'}")
-        release = crossings(table["time"], column(table, "rst_n"), threshold, rising=True)[0]
-        low, high = extremes(table, release, found[-1][1])
+
+        print(f"{direction}: top plates and vin pin over each cycle (mV)")
+        print_cycles(table, threshold, len(found))
+        window = cycle_window(table, threshold, len(found))
+        low, high = extremes(table, *window)
+        pin = lowest_of(table, "vin", *window)
         lowest.append(low)
         margin.append(high)
-        print(f"{direction}: top plates lowest {low * 1e3:.3f} mV, least margin below vdd {high * 1e3:.3f} mV")
+        pins.append(pin)
+        print(f"{direction}: top plates lowest {low * 1e3:.3f} mV, least margin below vdd {high * 1e3:.3f} mV, "
+              f"vin pin lowest {pin * 1e3:.3f} mV")
         stress.append(worst(table, renamed))
 
     print("device  stress (V)  gate-bulk (V)  junction (V)")
@@ -120,6 +148,7 @@ def main():
         print(f"{name}  {value:.3f}  {gate_bulk:.3f}  {junction:.3f}")
     print(f"top_low_mv = {min(lowest) * 1e3:.4f}")
     print(f"top_high_mv = {min(margin) * 1e3:.4f}")
+    print(f"vin_low_mv = {min(pins) * 1e3:.4f}")
     print(f"stress_v = {max(value for value, _, _ in merged.values()):.4f}")
     print(f"gate_bulk_v = {max(value for _, value, _ in merged.values()):.4f}")
 

@@ -20,15 +20,21 @@ def cycle_window(table, threshold, conversions=1):
     return releases[0], instants[conversions]
 
 
-def extremes(table, start, end):
-    """Lowest top-plate voltage and least margin below vdd, both in volts, inside [start, end]."""
+def extremes(table, start, end, plates=("top_p", "top_n")):
+    """Lowest top-plate voltage and least margin below vdd, both in volts, inside [start, end].
+
+    plates names the columns taken in, both top plates unless one is asked for.
+    """
     times = table["time"]
-    top_p, top_n, vdd = (column(table, name) for name in ("top_p", "top_n", "vdd"))
+    vdd = column(table, "vdd")
+    columns = [column(table, name) for name in plates]
+    if not columns:
+        raise WaveError("no plate to measure")
     inside = [i for i, t in enumerate(times) if start <= t <= end]
     if len(inside) < 2:
         raise WaveError("fewer than two samples in the window")
-    lowest = min(min(top_p[i], top_n[i]) for i in inside)
-    margin = min(vdd[i] - max(top_p[i], top_n[i]) for i in inside)
+    lowest = min(min(values[i] for values in columns) for i in inside)
+    margin = min(vdd[i] - max(values[i] for values in columns) for i in inside)
     return lowest, margin
 
 

@@ -121,6 +121,21 @@ def test_either_plate_sets_either_extreme(low, high):
     assert margin == pytest.approx(VDD - 1.01)
 
 
+@pytest.mark.parametrize("low, high", [("top_p", "top_n"), ("top_n", "top_p")])
+def test_one_plate_alone(low, high):
+    made = rows()
+    at(made, 60e-9).update({low: 0.012, high: 0.03})
+    at(made, 100e-9).update({high: 1.01, low: 0.98})
+    data, (start, end) = window(made)
+    assert extremes(data, start, end, (low,)) == pytest.approx((0.012, VDD - 0.98))
+    assert extremes(data, start, end, (high,)) == pytest.approx((0.03, VDD - 1.01))
+
+
+def test_no_plate_fails():
+    with pytest.raises(WaveError):
+        extremes(table(rows()), 50e-9, 150e-9, ())
+
+
 def test_margin_uses_vdd_at_the_same_instant():
     made = rows()
     at(made, 90e-9).update(top_n=1.0, vdd=1.03)
