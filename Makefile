@@ -81,7 +81,7 @@ beyond: cosim
 crossings: cosim
 	$(PYTHON) crossings/run.py
 
-# six conversions in a row of 0 V and of 749.512 mV at typical, schematic
+# six conversions in a row of 0 V, 749.512 mV and 1.0 V at typical, with the top plates
 continuous: cosim extract
 	$(PYTHON) benches/continuous.py build/continuous
 

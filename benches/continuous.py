@@ -1,12 +1,14 @@
 """Continuous conversion on the whole converter, with vcm carried from one conversion to the
-next (design-review cases S1 and R15), at 0 V and at 749.512 mV, where lines start at 0 V in
-every conversion.
+next (design-review cases S1 and R15), at 0 V, at 749.512 mV, where lines start at 0 V in
+every conversion, and at 1.0 V, where the return at k = 0 pushes top_p toward vdd (R19).
 
 As a sign-off bench (no argument; signoff sets SIGNOFF_DIR and the corner) it runs three
 conversions of each input, prints each with vcm at its sampling instant, and prints the worst
-code error (code_error_lsb) and the largest change of vcm between the last two sampling
-instants of an input (vcm_step_mv). With a folder as its argument (`make continuous`) it runs
-six conversions of each at typical on the schematic, for the datasheet.
+code error (code_error_lsb), the largest change of vcm between the last two sampling instants
+of an input (vcm_step_mv), and the top-plate extremes and the vin pin's lowest voltage over
+every cycle from the release of rst_n to the sampling instant after the last result
+(top_low_mv, top_high_mv, vin_low_mv). With a folder as its argument (`make continuous`) it
+runs six conversions of each at typical, for the datasheet.
 """
 
 import os
@@ -17,19 +19,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.converter import ROOT, deck, run, typical, window_stop_ns
 from measure.codes import code_error, conversions, ideal_code, result_of
+from measure.top_plate import cycle_window, extremes, lowest_of
 from measure.waves import column, read_table, value_at
 
 CONVERSIONS = 6
 BENCH_CONVERSIONS = 3
-INPUTS_V = (0.0, 0.749512)
+INPUTS_V = (0.0, 0.749512, 1.0)
 
-VECTORS = {name: f"v({name})" for name in ("vin_source", "vref_source", "vdd", "valid", "clk", "rst_n")}
+VECTORS = {name: f"v({name})" for name in ("vin_source", "vin", "vref_source", "vdd", "valid", "clk", "rst_n")}
 VECTORS.update({f"data{bit}": f"v(data{bit})" for bit in range(10)})
-VECTORS.update(track_p="v(xadc.track_p)", vcm="v(xadc.vcm)", top_n="v(xadc.xcore.top_n)")
+VECTORS.update(track_p="v(xadc.track_p)", vcm="v(xadc.vcm)", top_p="v(xadc.xcore.top_p)",
+               top_n="v(xadc.xcore.top_n)")
 
 
 def convert(folder, count):
-    """Run count conversions of each input after a reset; return (input, ideal, results) each."""
+    """Run count conversions of each input after a reset.
+
+    Return (input, ideal, results, (top low, margin below vdd, vin pin low)) for each input.
+    """
     stop = window_stop_ns(count)
     logic = ROOT / "benches/sar_logic_cosim.spice"
     decks = [(f"continuous_{index}",
@@ -46,7 +53,12 @@ def convert(folder, count):
         results = print_conversions(table)
         if len(results) != count:
             raise SystemExit(f"{len(results)} conversions of {vin} V in the table, not {count}")
-        found.append((vin, ideal, results))
+        window = cycle_window(table, 0.5 * column(table, "vdd")[0], count)
+        lowest, margin = extremes(table, *window)
+        pin = lowest_of(table, "vin", *window)
+        print(f"top low {lowest * 1e3:.3f} mV  below vdd {margin * 1e3:.3f} mV  vin pin low {pin * 1e3:.3f} mV "
+              f"from {window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns")
+        found.append((vin, ideal, results, (lowest, margin, pin)))
     return found
 
 
@@ -58,10 +70,14 @@ def main(folder):
 def bench():
     """Three conversions of each input at the corner that signoff sets."""
     found = convert(Path(os.environ["SIGNOFF_DIR"]), BENCH_CONVERSIONS)
-    error = code_error((code, ideal) for _, ideal, results in found for _, code, _ in results)
-    step = max(abs(results[-1][0] - results[-2][0]) for _, _, results in found)
+    error = code_error((code, ideal) for _, ideal, results, _ in found for _, code, _ in results)
+    step = max(abs(results[-1][0] - results[-2][0]) for _, _, results, _ in found)
+    lowest, margin, pin = (min(plates[index] for *_, plates in found) for index in range(3))
     print(f"code_error_lsb = {error}")
     print(f"vcm_step_mv = {step * 1e3:.4f}")
+    print(f"top_low_mv = {lowest * 1e3:.4f}")
+    print(f"top_high_mv = {margin * 1e3:.4f}")
+    print(f"vin_low_mv = {pin * 1e3:.4f}")
 
 
 def print_conversions(table):
