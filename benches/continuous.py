@@ -72,12 +72,12 @@ def bench():
     found = convert(Path(os.environ["SIGNOFF_DIR"]), BENCH_CONVERSIONS)
     error = code_error((code, ideal) for _, ideal, results, _ in found for _, code, _ in results)
     step = max(abs(results[-1][0] - results[-2][0]) for _, _, results, _ in found)
-    lowest, margin, pin = (min(plates[index] for *_, plates in found) for index in range(3))
+    lows, margins, pins = zip(*(plates for *_, plates in found))
     print(f"code_error_lsb = {error}")
     print(f"vcm_step_mv = {step * 1e3:.4f}")
-    print(f"top_low_mv = {lowest * 1e3:.4f}")
-    print(f"top_high_mv = {margin * 1e3:.4f}")
-    print(f"vin_low_mv = {pin * 1e3:.4f}")
+    print(f"top_low_mv = {min(lows) * 1e3:.4f}")
+    print(f"top_high_mv = {min(margins) * 1e3:.4f}")
+    print(f"vin_low_mv = {min(pins) * 1e3:.4f}")
 
 
 def print_conversions(table):
