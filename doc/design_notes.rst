@@ -330,3 +330,49 @@ less than 0.2 mV. The vin pin's dip at the sampling instant at 1.0 V input fell 
 device. At 0 V input top_p went from -1.67 to -1.77 mV, about 11 ns after the bottom switches
 close at k = 0 while it floats. A scratch copy of that run at 0 V input with the new pull-down
 and the old capacitor read -1.67 mV, so the stronger bottom switches give the extra 0.1 mV.
+
+Return at k = 0 and the initial state at k = 4
+----------------------------------------------
+
+With the top-plate window taken on to the second sampling instant, the return of the plain P
+lines at k = 0 was the worst event of the cycle. At 1.0 V input the a halves rise while the b
+halves hold top_p down, and at 0 V input the b halves fall while the a halves hold it up. The
+same two devices of a line move at one end of the range and hold at the other, and the held
+one gives way while the moving one is still fast, so the floating plate passes its target.
+The pull-downs also took their gates from the logic at vddd and gained drive with vdd. A
+scratch deck of the array, drivers and comparator alone, with the plates floating from their
+end-of-search levels, reproduced the whole-converter figures within a few mV and ran in
+seconds, so the sizes were chosen on it.
+
+.. list-table:: Worst plate excursion at the ends of the range (scratch deck, extracted array)
+   :header-rows: 1
+
+   * - Event
+     - Before
+     - After
+   * - return at 0 V input, top_p, slow, 1.32 V
+     - -51.9 mV
+     - +9.1 mV
+   * - return at 1.0 V input, top_p above vdd, fast, 1.08 V
+     - +52.0 mV
+     - -94.7 mV
+   * - initial state at 1.0 V input, top_n, slow, 1.32 V
+     - -16.0 mV
+     - +5.1 mV
+   * - initial state at 0 V input, top_n above vdd, fast, 1.08 V
+     - -8.8 mV
+     - -36.0 mV
+
+Every data gate now swings to vref through two minimum inverters on vref, so no pull-down
+gains drive with vdd. In the plain drivers the second inverter takes the edge that returns the
+line at k = 0 through a long device (10 um for the falling gate of an a half, 4 um for the
+rising gate of a b half), which limits the moving current while every held gate stays fully on;
+the search edges stay fast. The plain pull-downs went from 0.8 to 1.6 um a 128-unit half, which
+alone took the 1.0 V overshoot from 121 to 0 mV at typical once the edges were slow. A 10 um
+device on the b halves left the return at 0 V input 28 mV short of its level 40 ns after the
+edge at slow; 4 um settles it in 20 ns and passes its level by 0.3 mV. In the tri-state
+drivers the data device is 1.6 times the width of its enable, so that with a vref gate the
+pull-down keeps the strength it had with a 1.08 V gate. A ratio of 1.0 let top_n pass 26 mV
+over vdd at fast, 1.08 V and 0 V input, and 1.5 times the enable as well took top_n to
+-18 mV at slow with 1.0 V input. With both enables slowed instead, top_n went 309 mV over vdd,
+since the pull-up enable turned on before the pull-down enable.
