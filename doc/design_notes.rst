@@ -352,16 +352,16 @@ seconds, so the sizes were chosen on it.
      - After
    * - return at 0 V input, top_p, slow, 1.32 V
      - -51.9 mV
-     - +9.1 mV
+     - +8.8 mV
    * - return at 1.0 V input, top_p above vdd, fast, 1.08 V
      - +52.0 mV
      - -94.7 mV
    * - initial state at 1.0 V input, top_n, slow, 1.32 V
      - -16.0 mV
-     - +5.1 mV
+     - +6.1 mV
    * - initial state at 0 V input, top_n above vdd, fast, 1.08 V
      - -8.8 mV
-     - -36.0 mV
+     - -30.4 mV
 
 Every data gate now swings to vref through two minimum inverters on vref, so no pull-down
 gains drive with vdd. In the plain drivers the second inverter takes the edge that returns the
@@ -370,7 +370,7 @@ rising gate of a b half), which limits the moving current while every held gate 
 the search edges stay fast. The plain pull-downs went from 0.8 to 1.6 um a 128-unit half, which
 alone took the 1.0 V overshoot from 121 to 0 mV at typical once the edges were slow. A 10 um
 device on the b halves left the return at 0 V input 28 mV short of its level 40 ns after the
-edge at slow; 4 um settles it in 20 ns and passes its level by 0.3 mV. In the tri-state
+edge at slow; 4 um settles it in 20 ns and passes its level by 0.6 mV. In the tri-state
 drivers the data device is 1.6 times the width of its enable, so that with a vref gate the
 pull-down keeps the strength it had with a 1.08 V gate. A ratio of 1.0 let top_n pass 26 mV
 over vdd at fast, 1.08 V and 0 V input, and 1.5 times the enable as well took top_n to
