@@ -60,8 +60,9 @@ Cycles are counted from the rising clock edge, k = 0 to 13, with T = 71.4 ns.
    * - rising, k = 0
      - The last decision is taken, data loads and valid is high for one cycle. The drivers of
        every bottom-sampled line (the N array and P lines 12 to 16) tri-state at their last
-       levels, the other P lines return to their initial levels, the N lift returns to ground
-       and the N top switch closes to vcm.
+       levels, the other P lines return to their initial levels on edges slowed to about 20 ns,
+       the comparator's input switches open, the N lift returns to ground and the N top switch
+       closes to vcm.
    * - falling, k = 0
      - The bottom switches close to vin, their gate rising over 25 to 40 ns.
    * - rising, k = 1
@@ -80,9 +81,17 @@ Cycles are counted from the rising clock edge, k = 0 to 13, with T = 71.4 ns.
 No line is precharged between conversions. top_n is on vcm while the N bottoms return to vin,
 and with a constant input the N bottoms end each search near VIN, so vcm sees little more than
 the switch and bootstrap charge of each cycle. The P plate keeps its lift until its own switch
-closes, so at 0 V input it holds about 2 mV above ground while its bottom-sampled lines return
-to vin. The comparator's preamp gates leave the plates at k = 0 and are shorted together while
-the plates track, so the charge that a plate holds never includes gate charge taken at VIN.
+closes, so at 0 V input it holds about 1.5 mV above ground while its bottom-sampled lines return
+to vin. The comparator's preamp gates leave the plates at k = 0 and are held together near
+VREF/2 while the plates track, so the charge that a plate holds never includes gate charge taken
+at VIN, and the first conversion after reset finds the gates where every later one does.
+
+At each end of the input range one group of lines moves a floating plate toward a rail while
+the other lines hold: the plain P lines at the return of k = 0, and the tri-stated lines at the
+initial state of k = 4. Every driver's data gate swings between ground and vref, so no
+pull-down gains drive with vdd, and the plain drivers take the edge that returns a line at
+k = 0 through a long device at their gate, so the moving lines cannot drag the held ones and
+the plate approaches its level from mid-range.
 The result of a conversion is on data from the rising edge of its k = 0, eleven clock cycles
 after its sampling instant.
 
@@ -95,8 +104,12 @@ after its sampling instant.
 Reset and the first results
 ---------------------------
 
-While rst_n is low the converter tracks the input, data and valid are 0 and no DAC line moves.
-After the release of rst_n, two priming cycles open every switch, so that each bootstrap
+rst_n must be held low for at least five rising edges of clk (about 340 ns at 14 MHz) with the
+clock running, once vdd, vddd and vref are up. Every converter bench applies exactly this reset:
+rst_n is asserted 1 ns into the run and released 4.75 clock periods later, in the low phase of
+clk. While rst_n is low the converter tracks the input, data and valid are 0 and no DAC line
+moves, and the plates, the boost capacitors and the comparator's preamp gates settle from
+power-up. After the release of rst_n, two priming cycles open every switch, so that each bootstrap
 recharges its boost capacitor before the first sampling instant, and the first conversion
 starts. No driver is enabled in priming; the lifts step with the opening of the top switches,
 as at a sampling instant. The first seven results load data with valid low. During a long reset the boost
