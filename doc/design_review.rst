@@ -199,3 +199,84 @@ table says so, and the item is on the pending list.
        at typical both plates stay between 28 mV and 973 mV, inside the rails, because the kick
        of vcm moves top_n toward mid-scale rather than away, so the estimate by hand does not
        hold. The tone's SNDR is printed beside the row's (datasheet, Model).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed converter was run again from a fresh clone, and its waveforms were read past the
+end of the top-plate window. The cases below came from that reading and from one more reviewer
+who read the changed plan against the landed design by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - The top-plate figures stopped at the load edge, and the return of the P lines at k = 0,
+       which comes in every conversion, went 57 mV above vdd (1.0 V input, fast, 1.08 V) and
+       54 mV below ground (0 V input, slow, 1.32 V).
+     - Misses both locked top-plate rows
+     - The figures run from the release of rst_n to the second sampling instant. Every driver's
+       data gate swings to vref, and the plain drivers take the return edge through a long
+       device at their gate, so held lines stay put while the others move.
+     - static, rails and continuous over the longer window at every corner (datasheet, Top
+       plates); drag at every corner and both supplies; ``make steps`` prints the plates of
+       every cycle.
+   * - R20
+     - At 0 V input top_p dipped at the release of a 59 ns reset, at k = 4 by the falling gate
+       of the comparator's P input switch, and while it tracked the vin pin.
+     - Misses top_plate_low and rails_top_low
+     - The datasheet asks for a reset of five clock edges with the clock running, which every
+       converter bench applies. The comparator's input switches close N device first, and its
+       preamp gates are held near VREF/2 while the plates track. The benches print the vin
+       pin's lowest voltage beside the plates'.
+     - static, rails and continuous at every corner. What remains is the plate following the
+       vin pin, which bootstrap_p's gate charge pulls below ground through the 200 Ohm
+       source; it is on the pending list.
+   * - R21
+     - vcm is a divider with 20 pF, so the converter remembers about a tenth of the last input
+       change and loses 1.4 dB of the near-Nyquist tone.
+     - No effective resolution at Nyquist
+     - A buffered vcm with its stability and start-up rows.
+     - Not built; on the pending list.
+   * - R22
+     - The boosted well of bootstrap_bottom was forward biased by up to 0.43 V at the end of
+       each track (fast, 1.32 V).
+     - Substrate current in every conversion
+     - A 28 um boost capacitor on bootstrap_bottom and a 0.7 um bottom-plate pull-down in every
+       bootstrap.
+     - bootstrap_junction, at most 0.3 V at every corner and both supplies.
+   * - R23
+     - An MSB taken before the initial state at k = 4 would compare the equalized preamp gates.
+     - Breaks both top-plate rows and static
+     - No decision before k = 4; the N halves are bounded by drag, not ordered.
+     - static and rails at every corner; the logic bench.
+   * - R24
+     - Returning the P lift at k = 0 would leave the floating top_p at its sampled charge less
+       the lift.
+     - Misses top_plate_low
+     - The P lift stays at vref until the P switch closes at k = 1.
+     - static and rails at 0 V input, every corner.
+   * - R25
+     - Ordering the return by the last MSB does not help at codes 0 and 1023, where the
+       excursions come from held lines dragged through the plate.
+     - Leaves rails_top_low and the after-step excursions unmet
+     - Drag bounded at its cause: levelled data gates, slowed return edges, tri-state
+       pull-downs sized for a vref gate. No order by MSB.
+     - drag at every corner and both supplies; rails at slow, 1.32 V; ``make steps``;
+       continuous at 1.0 V.
+   * - R26
+     - The near-Nyquist tone loses SNDR to the P top switch's on-resistance spread.
+     - A near-Nyquist row would fail
+     - Cut the spread to about 260 Ohm.
+     - Not built; on the pending list.
+   * - R27
+     - Neither follower first named for vcm settles it in time after a full-scale step.
+     - Misses the step row
+     - A class-AB buffer loop with the load as its dominant pole.
+     - Not built; on the pending list.
