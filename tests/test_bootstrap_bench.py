@@ -16,6 +16,10 @@ def test_bench_bootstraps_are_those_of_the_converter():
     assert bench == core
 
 
+def test_drag_bench_bootstraps_are_those_of_the_converter():
+    assert sizes(ROOT / "benches/drag.sp") == sizes(ROOT / "circuits/adc_core.spice")
+
+
 def test_a_changed_size_is_seen(tmp_path):
     text = (ROOT / "benches/bootstrap.sp").read_text().replace("gate_length=50u", "gate_length=120u")
     changed = tmp_path / "bootstrap.sp"
