@@ -8,15 +8,31 @@
 * While the plates track, the two gates are shorted together and not to vcm: what they
 * bring back is then the same on both sides, whatever part of the plates' return at
 * k = 0 they follow before the switches open, and nothing is drawn from vcm.
+* The n devices close first at k = 4, and the p devices follow from an inverter on the
+* n gates. In the other order the p gates' charge reached a plate at 0 V input on its own
+* and pulled it below ground before the drivers could hold it. At k = 0 the n devices
+* open on a slow edge and the p devices after them, so the preamp gates follow the plates'
+* return a little further before they leave.
 Xconnect_n1 connect_b connect vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ buffer, light load on drive
 Xconnect_p1 connect_b connect vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice n for mobility
-Xconnect_n2 switch_on connect_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives both switch gates
-Xconnect_p2 switch_on connect_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice n for mobility
+Xconnect_n2 switch_on connect_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, n gates fall over about 0.9 ns at k = 0
+Xconnect_p2 switch_on connect_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ n gates rise within 0.1 ns at k = 4
+Xconnect_n3 switch_on_b switch_on vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, p gates fall over 0.4 to 1 ns, 0.2 to 0.4 ns behind the n gates
+Xconnect_p3 switch_on_b switch_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ p devices open just after the n devices at k = 0
 Xswitch_pn inp switch_on sense_p vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 kOhm at 0.5 V at slow, -20 C, as at l = 0.5 um, with less channel charge to inject
-Xswitch_pp inp connect_b sense_p vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts near 1.0 V, where the n device is off
+Xswitch_pp inp switch_on_b sense_p vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ conducts near 1.0 V, where the n device is off
 Xswitch_nn inn switch_on sense_n vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xswitch_pn
-Xswitch_np inn connect_b sense_n vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xswitch_pp
+Xswitch_np inn switch_on_b sense_n vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xswitch_pp
 Xequalize sense_p equalize sense_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short l for low leakage in the search; settles in a few ns
+
+* gate level off the plates
+* The gates are held near vref/2 while the plates track, so the first conversion after reset
+* finds them where every later one does, near the end-of-search level. Left floating from
+* reset they sat near ground and took about 17 fC from top_p at the end of that conversion,
+* 2.6 mV at 0 V input.
+Xhalf_top vref half vss rhigh w=0.5u l=150u $ about 450 kohm, 1 uA from vref
+Xhalf_bottom half vss vss rhigh w=0.5u l=150u $ as xhalf_top
+Xhold sense_p equalize half vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sense_n follows through xequalize
 
 * linear capacitance in place of the gate's
 * Five units of the array's size bring the fixed top-sampled capacitance of top_p to
