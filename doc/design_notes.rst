@@ -376,3 +376,24 @@ pull-down keeps the strength it had with a 1.08 V gate. A ratio of 1.0 let top_n
 over vdd at fast, 1.08 V and 0 V input, and 1.5 times the enable as well took top_n to
 -18 mV at slow with 1.0 V input. With both enables slowed instead, top_n went 309 mV over vdd,
 since the pull-up enable turned on before the pull-down enable.
+
+Comparator input switches at k = 4 and the preamp gates after reset
+-------------------------------------------------------------------
+
+At k = 4 the falling gate of the P-side PMOS input switch put its charge into top_p before the
+N device had joined the preamp gate to the plate, and at 0 V input the plate dipped 1.1 to
+2.6 mV below ground. The N devices now close first, and the P devices follow from an inverter
+on the N gates. At k = 0 the N devices open on a slow edge and the P devices after them.
+
+The continuous bench then showed the rest of the loss. In its second and third conversions at
+0 V input top_p held 1.85 mV above ground before k = 1, the lift's share, but in the first
+conversion after reset it held -0.58 mV (typical, 1.32 V). The preamp gates had floated near
+ground through reset, joined the plate at k = 4 from there, and left it at k = 0 at the
+end-of-search level, near VREF/2, taking about 17 fC with them. A divider of two rhigh
+resistors now holds the equalized gates near VREF/2 while the plates track, 1 uA from vref, and
+the first conversion ends like the others. Together the two changes took rails_top_low at
+typical, 1.32 V from -2.05 to -0.55 mV.
+
+A 0.6 um lift pull-up in place of the minimum one, tried in a scratch copy to land the lift
+sooner at the sampling instant, deepened the dip there from -0.46 to -0.73 mV (rails, typical,
+1.32 V), so the lift driver stays at minimum.
