@@ -628,11 +628,11 @@ first conversion, so the second conversion is the first of the new input.
      - 7
      - 8
    * - 0 to 1.0 V, code error (LSB)
-     - -105
+     - -104
      - -34
      - -11
      - -3
-     - -1
+     - 0
      - 0
      - 0
      - 0
@@ -667,18 +667,22 @@ first conversion, so the second conversion is the first of the new input.
 Codes come within 1 LSB from the fifth conversion after a step either way; valid stays low
 for the first seven results after reset for the same reason. The model rows come from ``make
 model-steps`` (typical, noise off, parameters from the same corner), which carries the memory
-of vcm: its first conversions are 102 and 100 LSB off, where the transistors' are 105 and 103,
+of vcm: its first conversions are 102 and 100 LSB off, where the transistors' are 104 and 103,
 and it too comes within 1 LSB at the fifth conversion. With the earlier 5 uA divider the
-same run took seven and eight conversions, and the first was 113 LSB off. The same run finds no
-device above 1.47 V, and ``make overstress`` (fast, -20 C) finds 1.60 V
-at 1.32 V and 1.45 V at 1.08 V, on every switch, bootstrap device and comparator input device.
-Two cases of these runs are open. The floating top_p returns at k = 0 up to 42 mV above vdd
-after a step at 1.08 V (39.8 mV at typical), because the P pull-ups drag the other halves of the
-shared plate upward; this lies outside the window of the static rows. And a full-scale fall
-with a 1 ns edge while top_p tracks put 1.76 V on the P top switch at fast, -20 C, 1.32 V in a
-first placement of the step, since the resistor-fed gate follows vin down with a delay; an
-input that falls faster than the gate's time constant of a few ns during tracking is outside
-the rated use.
+same run took seven and eight conversions, and the first was 113 LSB off. The transistor rows
+come from the run after the driver change at k = 0 (``make steps``, typical, 2026-12-25); the
+run before it read -105 for the first conversion of the rising step and -1 for the fifth.
+
+The same run prints both top plates over every cycle, from the release of rst_n to the
+sampling instant after the ninth result. Both plates stay at least 57.7 mV below vdd, where
+the return at k = 0 after a step went 39.8 mV above vdd before the driver change. top_p goes
+0.38 mV below ground at 0 V input, where it tracks the vin pin (Top plates). It finds no device
+above 1.48 V. ``make overstress`` (fast, -20 C) found 1.60 V at 1.32 V and 1.45 V at 1.08 V
+on every switch, bootstrap device and comparator input device before the driver change, and
+was not run again after it. A full-scale fall with a 1 ns edge while top_p tracks put 1.76 V
+on the P top switch at fast, -20 C, 1.32 V in a first placement of the step, since the
+resistor-fed gate follows vin down with a delay; an input that falls faster than the gate's
+time constant of a few ns during tracking is outside the rated use.
 
 Inputs beyond the range
 -----------------------

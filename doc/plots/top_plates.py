@@ -1,5 +1,5 @@
-"""Plots both top plates over the return at k = 0 and the track after it, from the rails run
-(needs matplotlib).
+"""Plots both top plates over one whole conversion cycle, the return at k = 0 and the track
+after it included, from the rails run (needs matplotlib).
 
 usage: python3 doc/plots/top_plates.py FOLDER OUTPUT.png [RUN]
 
@@ -27,16 +27,17 @@ TABLES = ("rails_0.txt", "rails_1.txt")
 
 
 def draw(axis, table):
-    """One panel, in ns from the load edge, from a clock period before it to the sampling instant."""
+    """One panel, in ns from the load edge, over one whole cycle: from the first sampling instant
+    through the search, the return at k = 0 and the track to the next sampling instant."""
     threshold = 0.5 * column(table, "vdd")[0]
-    _, load, following = load_edges(table, threshold)
+    sample, load, _ = load_edges(table, threshold)
     start, end = cycle_window(table, threshold)
     rises = crossings(table["time"], column(table, "track_p"), threshold, rising=True)
     track = min(t for t in rises if t > load)
     lowest, margin = extremes(table, start, end)
     vin = column(table, "vin_source")[0]
 
-    first, last = load - (following - load), min(end + 8e-9, table["time"][-1])
+    first, last = sample - 8e-9, min(end + 8e-9, table["time"][-1])
     shown = [i for i, t in enumerate(table["time"]) if first <= t <= last]
     times = [(table["time"][i] - load) * 1e9 for i in shown]
     traces = {name: [column(table, name)[i] for i in shown] for name in ("top_p", "top_n", "vdd")}
@@ -46,7 +47,8 @@ def draw(axis, table):
     axis.plot(times, traces["vdd"], label="vdd", color="black", linewidth=0.6, linestyle="--")
     axis.axhline(0.0, color="black", linewidth=0.6, linestyle=":", label="ground")
 
-    for when, name, side in ((load, "k = 0", 1), (track, "track", 1), (end, "sampling", -1)):
+    for when, name, side in ((sample, "sampling", 1), (load, "k = 0", -1), (track, "track", 1),
+                             (end, "sampling", -1)):
         axis.axvline((when - load) * 1e9, color="grey", linewidth=0.5)
         axis.annotate(name, ((when - load) * 1e9, 0.8), xycoords=("data", "axes fraction"), xytext=(2 * side, 0),
                       textcoords="offset points", fontsize=7, color="grey", ha="left" if side > 0 else "right")
