@@ -61,8 +61,8 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 | `make whole` | the whole bench at typical: the converter with the logic as synthesised kit gates on transistors, about 17 min |
 | `make test` | builds the cdac layout, checks it with layout/rules.py, runs the Python tests, then `signoff run` on signoff/cdac.toml and signoff/adc.toml |
 | `make layout`, `make rules`, `make extract` | the cdac GDS from layout/cdac.tcl in Magic (build/layout/cdac.gds), the LU.b and wide-line spacing check on it, and its extraction for the runs outside sign-off |
-| `make continuous`, `make long-reset`, `make transfer` | six conversions in a row of 0 V and of 749.512 mV; the release after a long reset with a late input change (about 27 min on one thread); 32 code centres between the static inputs with the INL (about 21 min on two processes) |
-| `make steps`, `make overstress` | full-scale input steps both ways on the whole converter: eight conversions after each step at typical (design-review case R2), and the device voltages and top-plate extremes at fast, -20 C, 1.32 V and 1.08 V (R4) |
+| `make continuous`, `make long-reset`, `make transfer` | six conversions in a row of 0 V, of 749.512 mV and of 1.0 V; the release after a long reset with a late input change (about 27 min on one thread); 32 code centres between the static inputs with the INL (about 21 min on two processes) |
+| `make steps`, `make overstress` | full-scale input steps both ways on the whole converter: eight conversions after each step at typical (design-review case R2), and the device voltages at fast, -20 C, 1.32 V and 1.08 V (R4); both print the top plates and the vin pin over every cycle |
 | `make beyond` | inputs of -0.1 V and 1.1 V, each followed by eight conversions of the nearest static input inside the range, at typical |
 | `make model`, `make model-steps`, `make model-transfer`, `make model-plots` | the model bench at typical (block runs, then two -0.5 dBFS tones); full-scale steps on the model; the model on the inputs of `make transfer`; the spectrum and transfer plots (needs matplotlib) |
 | `make logic` | the logic's self-checking testbench around the model and its reset test, in Icarus |
@@ -79,11 +79,11 @@ Each bench runs one ngspice process on one thread per run. The times are those o
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
-| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient of one conversion; then the model's parameters at the corner and the model on the same inputs | code_error_lsb, top_low_mv, top_high_mv, model_error_lsb | about 6.5 min a corner on two processes |
+| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient from a reset of five clock edges to the second sampling instant, top plates over that whole window; then the model's parameters at the corner and the model on the same inputs | code_error_lsb, top_low_mv, top_high_mv, vin_low_mv, model_error_lsb | about 6.5 min a corner on two processes |
 | whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 17 min a run |
-| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V and of 749.512 mV after one reset, vcm carried from one to the next (design-review cases S1 and R15) | code_error_lsb, vcm_step_mv | about 4 min a corner on two processes |
-| rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the load edge; its rows run at 1.32 V | top_low_mv, top_high_mv | about 2.5 min a corner on two processes |
-| bootstrap | deck | the three bootstraps with the drawn switches, the cdac lines, vcm_ref and the comparator as loads; full-scale steps either way | rise, fall, boost, settling, tracking error, stress_v, gate-bulk and junction bias apart | about 30 s a run |
+| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V, of 749.512 mV and of 1.0 V after one reset, vcm carried from one to the next (design-review cases S1 and R15), top plates from the release of rst_n to the sampling instant after the last result | code_error_lsb, vcm_step_mv, top_low_mv, top_high_mv, vin_low_mv | about 4 min a corner on two processes |
+| rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the second sampling instant; its rows run at 1.32 V | top_low_mv, top_high_mv, vin_low_mv | about 2.5 min a corner on two processes |
+| bootstrap | deck | the three bootstraps with the drawn switches, the cdac lines, vcm_ref and the comparator as loads; full-scale steps either way | rise, fall, boost, settling, tracking error, stress_v, junction_forward_v, gate-bulk and reverse junction bias apart | about 30 s a run |
 | comparator_offset | deck | comparator with buffered clock and output loads, trip point by twelve halvings of the differential input | offset_mv, tail_vds_mv | 3.9 min for 30 samples at slow |
 | comparator_delay | deck | 1 mV after a -50 mV decision, estimated wire loads | decision_ns, tail_vds_mv | 4 s |
 | comparator_noise | deck | .noise of the preamp, and the latch's integrating nodes referred through the preamp gain; an estimate | noise_uv | 1 s a corner |
@@ -91,6 +91,7 @@ Each bench runs one ngspice process on one thread per run. The times are those o
 | model | command, `benches/model.py` | block runs at the corner for the model's parameters (extracted cdac, bootstraps, comparator, vcm_ref), then the model in Icarus on a -0.5 dBFS sine of 4096 results at 14.40 kHz and at 497.8 kHz | sndr_db, sfdr_db, the Nyquist tone's, top-plate extremes, every parameter | about 1.3 min a corner, 2.5 min of CPU |
 | logic | command, `benches/logic.py`, no corners | the self-checking testbench of sar_logic around the model (5036 conversions, fixed seed) and the reset test, in Icarus | failures, reset_unknowns | about 70 s |
 | flow | command, `flow/run.sh`, no corners | the kit's stock OpenROAD flow on sar_logic, then OpenSTA on the routed logic at the slow and fast Liberty corners with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations, area and power | about 2 min on two cores |
+| drag | deck | four copies of the extracted array with its drivers, comparator and bootstraps, the plates floating from their end-of-search levels: the return at k = 0 and the initial state at k = 4, each at 0 V and 1.0 V input | top_low_mv, top_high_mv, and each event's final level and how far the plate passed it | under a minute a corner, both supplies at once |
 | cdac_fixed | deck, signoff/cdac.toml | AC share of all bottoms of one side on its floating top plate, extracted cdac alone | top_p_fixed_units, top_n_fixed_units | about 1 s a corner |
 
 ## Layout of the repository
