@@ -400,6 +400,45 @@ with the logic as synthesised kit gates on transistors.
 The logic's share includes the kit buffers that load data and valid in the bench, which run
 from vddd. The reference share rose by about 4.5 uW when the vcm divider went to 10 uA.
 
+Top plates
+----------
+
+Both top plates must stay between ground and vdd over the whole conversion cycle, from the
+release of rst_n through the return at k = 0 to the next sampling instant, which belongs to
+every conversion in continuous use. static (1.08 V, eight inputs), rails (1.32 V, 0 V and
+1.0 V) and continuous (typical, three conversions of 0 V, 749.512 mV and 1.0 V) take their
+figures over that window, and print the vin pin's own lowest voltage beside them, since at 0 V
+input top_p tracks the pin. drag repeats the two events at the ends of the range on the array
+alone at both supplies.
+
+TOP_PLATE_TABLE
+
+.. figure:: plots/top_plates.png
+
+   top_p and top_n over one whole cycle at 0 V and 1.0 V input, fast, 1.32 V (rails, extracted
+   array), from the first sampling instant through the search, the return at k = 0 and the
+   track to the next sampling instant.
+
+At 1.0 V input and 1.08 V top_p returns to within a few mV of VIN at k = 0 and stays more
+than 60 mV below vdd, and top_n reaches its lowest, near 7 mV, at k = 4. At 0 V input top_p
+still goes about 0.5 mV below ground at four instants, and at each the plate follows the vin
+pin or a switch edge on it rather than a DAC line:
+
+- the opening of the P switch at the start of priming and at each sampling instant, for well
+  under a nanosecond before the lift step lands (-0.43 to -0.48 mV);
+- the return of the bottom-sampled P lines to vin at k = 0.5 while top_p floats, whose 4 ns
+  move drags the held lines (-0.46 to -0.58 mV);
+- the track after the P switch closes at k = 1 (-0.46 to -0.62 mV), where bootstrap_p draws
+  the charge of its switch gate, about 35 fC, from the vin pin through the 200 Ohm source, the
+  pin falls to about -1.4 mV, and the plate follows it through the switch.
+
+Before k = 1 the plate sits 1.3 to 1.5 mV above ground at every corner, the share of the P
+lift, so the floating plate itself stays above ground. The vin pin falls further, to -3 to
+-6 mV, when the bottom switches open at the falling edge of k = 3, but top_p is then off the
+pin. top_plate_low, rails_top_low and continuous_top_low therefore stay on the pending list
+with these figures after three recorded attempts (design notes, Return at k = 0 and the initial
+state at k = 4; Comparator input switches at k = 4 and the preamp gates after reset).
+
 Transfer
 --------
 
@@ -838,10 +877,16 @@ the schematics of the other blocks.
      - 0.054 LSB
      - -10.9 mV
 
-Every comparator, DNL and bootstrap row holds at every crossing. The rails bench misses its
-row at every crossing by the dip of top_p at 0 V input described under Performance, and at
-slow, -20 C also by an undershoot of top_n at k = 4 at 1.0 V input, where the N pull-downs
-outrun the pull-ups that hold the other halves. Both stand on the pending list.
+Every comparator, DNL and bootstrap row holds at every crossing. These runs came before the
+drivers, the comparator's input switches and bootstrap_bottom were changed for the whole-cycle
+window, and were not repeated after them. Then the rails bench missed its row at every crossing
+by the dip of top_p at 0 V input, and at slow, -20 C also by an undershoot of top_n at k = 4
+at 1.0 V input, where the N pull-downs outran the pull-ups that hold the other halves. After
+the change the drag bench, which repeats that event and the return at k = 0 on the array
+alone, holds both its rows at the crossings too: top plates at least 6.67 mV above ground and
+34.4 mV below vdd at fast, -20 C, 5.90 mV and 30.2 mV with fast transistors on wcs passives,
+and 6.41 mV and 79.1 mV with slow transistors on bcs passives (signoff sim of 2026-12-25, 1.08
+and 1.32 V).
 
 Layout
 ------
