@@ -383,7 +383,13 @@ Comparator input switches at k = 4 and the preamp gates after reset
 At k = 4 the falling gate of the P-side PMOS input switch put its charge into top_p before the
 N device had joined the preamp gate to the plate, and at 0 V input the plate dipped 1.1 to
 2.6 mV below ground. The N devices now close first, and the P devices follow from an inverter
-on the N gates. At k = 0 the N devices open on a slow edge and the P devices after them.
+on the N gates. At k = 0 the N devices open on a slow edge and the P devices after them; a
+first version that opened them 0.1 ns sooner let the preamp gates leave the falling plate at a
+higher level and took the return's lowest top_p from -1.67 to -2.38 mV (rails, typical,
+1.32 V). With the old drivers, top_p at k = 4 and 0 V input went from -0.76 to +0.97 mV at
+typical, 1.08 V, and from -1.85 to -0.01 mV at fast, 1.32 V, where the drivers' own edge
+takes -0.87 mV with the switches held open. Halving the P switches removed more of the kick
+but cut the margin of top_n below vdd at k = 4 from 9.2 to 4.7 mV (fast, 1.08 V).
 
 The continuous bench then showed the rest of the loss. In its second and third conversions at
 0 V input top_p held 1.85 mV above ground before k = 1, the lift's share, but in the first
