@@ -411,7 +411,53 @@ figures over that window, and print the vin pin's own lowest voltage beside them
 input top_p tracks the pin. drag repeats the two events at the ends of the range on the array
 alone at both supplies.
 
-TOP_PLATE_TABLE
+.. list-table:: Top-plate extremes over the whole cycle (CI run of 2026-12-25, extracted array)
+   :header-rows: 1
+
+   * - Bench, corner, supply
+     - Lowest plate
+     - Least margin below vdd
+     - Lowest vin pin
+   * - static, typical, 1.08 V
+     - -0.47 mV
+     - 59.2 mV
+     - -3.67 mV
+   * - static, slow, 1.08 V
+     - -0.37 mV
+     - 61.6 mV
+     - -2.83 mV
+   * - static, fast, 1.08 V
+     - -0.59 mV
+     - 27.9 mV
+     - -4.66 mV
+   * - rails, typical, 1.32 V
+     - -0.55 mV
+     - 296.7 mV
+     - -6.14 mV
+   * - rails, slow, 1.32 V
+     - -0.51 mV
+     - 298.9 mV
+     - -5.28 mV
+   * - rails, fast, 1.32 V
+     - -0.62 mV
+     - 265.1 mV
+     - -6.33 mV
+   * - continuous, typical, 1.08 V
+     - -0.47 mV
+     - 58.9 mV
+     - -3.67 mV
+   * - drag, typical, 1.08 and 1.32 V
+     - 6.11 mV
+     - 59.9 mV
+     -
+   * - drag, slow, 1.08 and 1.32 V
+     - 5.34 mV
+     - 62.5 mV
+     -
+   * - drag, fast, 1.08 and 1.32 V
+     - 6.77 mV
+     - 28.1 mV
+     -
 
 .. figure:: plots/top_plates.png
 
@@ -419,8 +465,10 @@ TOP_PLATE_TABLE
    array), from the first sampling instant through the search, the return at k = 0 and the
    track to the next sampling instant.
 
-At 1.0 V input and 1.08 V top_p returns to within a few mV of VIN at k = 0 and stays more
-than 60 mV below vdd, and top_n reaches its lowest, near 7 mV, at k = 4. At 0 V input top_p
+At 1.0 V input top_p returns to within a few mV of VIN at k = 0 without passing it, and top_n
+reaches its lowest, 4 to 7 mV, in the search after k = 4. The closest approach to vdd is top_n
+at k = 4 with 0 V input, 27.9 mV below vdd at fast, 1.08 V, where the N pull-ups carry it about
+77 mV past its level of 0.98 V. At 0 V input top_p
 still goes about 0.5 mV below ground at four instants, and at each the plate follows the vin
 pin or a switch edge on it rather than a DAC line:
 

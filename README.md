@@ -35,7 +35,7 @@ Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` 
 | bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 28.7 ns; 0.194 LSB; 228 mV | fast; slow; slow | extracted array | bootstrap |
 | cdac alone: DRC, LVS, fixed top-plate capacitance (signoff/cdac.toml) | 0, match, at most 5.3 units | 0, match, 4.43 units | fast | extracted array | cdac_fixed |
 
-Five planted faults are caught in the same run: in the circuits comparator_wide_integration_caps and bootstrap_p_small_boost (which takes the model's SNDR to 15.6 dB), in the layout axis_row_without_bottom_vias, and in the logic dac_n_wrong_half and drivers_enabled_through_k0.
+Six planted faults are caught in the same run: in the circuits comparator_wide_integration_caps, bootstrap_p_small_boost (which takes the model's SNDR to 15.6 dB) and driver_levels_on_vdd (the drivers' level inverters on vdd, which fails drag_top_low), in the layout axis_row_without_bottom_vias, and in the logic dac_n_wrong_half and drivers_enabled_through_k0.
 
 ## Ports
 
