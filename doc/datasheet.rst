@@ -466,7 +466,7 @@ alone at both supplies.
    track to the next sampling instant.
 
 At 1.0 V input top_p returns to within a few mV of VIN at k = 0 without passing it, and top_n
-reaches its lowest, 4 to 7 mV, in the search after k = 4. The closest approach to vdd is top_n
+stays a few mV above ground from k = 4 on (3.9 to 6.1 mV in rails). The closest approach to vdd is top_n
 at k = 4 with 0 V input, 27.9 mV below vdd at fast, 1.08 V, where the N pull-ups carry it about
 77 mV past its level of 0.98 V. At 0 V input top_p
 still goes about 0.5 mV below ground at four instants, and at each the plate follows the vin
