@@ -196,25 +196,25 @@ the drawn and extracted array and the other blocks as schematics with estimated 
      - static
    * - top plates above ground, whole cycle (top_plate_low)
      - at least 0 mV
-     - -2.96 mV, not met
-     - slow
+     - -0.59 mV, not met
+     - fast
      - extracted cdac
      - static
    * - top plates below vdd, whole cycle (top_plate_high)
      - at least 0 mV
-     - 9.6 mV
+     - 27.9 mV
      - fast
      - extracted cdac
      - static
    * - whole converter with gate-level logic (function_typical)
      - at most 2 LSB
-     - 1 LSB (340 for 341)
+     - 1 LSB
      - typical
      - extracted cdac
      - whole
    * - comparator offset sigma, 30 samples (comparator_offset_sigma)
      - at most 4 mV
-     - 2.44 mV
+     - 2.05 mV
      - slow
      - schematic
      - comparator_offset
@@ -233,24 +233,24 @@ the drawn and extracted array and the other blocks as schematics with estimated 
    * - DNL under mismatch, 30 samples (dnl)
      - at most 0.5 LSB
      - 0.263 LSB
-     - typical
+     - typical, sample 13
      - extracted cdac
      - cdac_dnl
    * - DNL, stretch (dnl_stretch)
      - at most 0.3 LSB
      - 0.263 LSB
-     - typical
+     - typical, sample 13
      - extracted cdac
      - cdac_dnl
    * - SNDR, -0.5 dBFS at 14.40 kHz (sndr)
      - at least 55 dB
-     - 60.63 dB
+     - 60.67 dB
      - fast
      - model
      - model
    * - SFDR, stretch (sfdr_stretch)
      - at least 68 dB
-     - 78.88 dB
+     - 81.64 dB
      - slow
      - model
      - model
@@ -258,90 +258,120 @@ the drawn and extracted array and the other blocks as schematics with estimated 
      - at most 1 LSB
      - 1 LSB at every corner
      - all
-     - model and extracted cdac
+     - model, extracted cdac
      - static
    * - total power with reference current (power)
      - at most 90 uW
-     - 67.3 uW
+     - 69.1 uW
      - typical, 1.2 V
      - extracted cdac
      - whole
    * - logic testbench failures (logic_bench)
      - 0
-     - 0
-     - RTL
-     - model
+     - 0 
+     - typical
+     - RTL, model
      - logic
    * - unknown output bits after reset (logic_reset)
      - 0
-     - 0
-     - RTL
+     - 0 
+     - typical
      - RTL
      - logic
    * - setup slack, slow and fast, 5 % derate (flow_setup_slack)
      - at least 0 ns
      - 3.253 ns
-     - slow Liberty
+     - typical
      - routed logic
      - flow
    * - hold slack, slow and fast, 5 % derate (flow_hold_slack)
      - at least 0 ns
      - 0.124 ns
-     - slow Liberty
+     - typical
      - routed logic
      - flow
    * - violations after detailed routing (flow_violations)
      - 0
-     - 0
-     -
+     - 0 
+     - typical
      - routed logic
      - flow
    * - top plates above ground at 1.32 V (rails_top_low, own row)
      - at least 0 mV
-     - -16.5 mV, not met
-     - slow, 1.32 V
+     - -0.62 mV, not met
+     - fast, 1.32 V
      - extracted cdac
      - rails
    * - top plates below vdd at 1.32 V (rails_top_high, own row)
      - at least 0 mV
-     - 302.2 mV
+     - 265.1 mV
      - fast, 1.32 V
      - extracted cdac
      - rails
-   * - three conversions in a row, 0 V and 749.512 mV (continuous_code_error, own row)
+   * - three conversions in a row of 0 V, 749.512 mV and 1.0 V (continuous_code_error, own row)
      - at most 2 LSB
      - 1 LSB
      - typical
      - extracted cdac
      - continuous
+   * - top plates above ground over three conversions (continuous_top_low, own row)
+     - at least 0 mV
+     - -0.47 mV, not met
+     - typical
+     - extracted cdac
+     - continuous
+   * - top plates below vdd over three conversions (continuous_top_high, own row)
+     - at least 0 mV
+     - 58.9 mV
+     - typical
+     - extracted cdac
+     - continuous
+   * - top plates above ground at the return and the initial state, 1.08 and 1.32 V (drag_top_low, own row)
+     - at least 0 mV
+     - 5.34 mV
+     - slow, 1.32 V
+     - extracted cdac
+     - drag
+   * - top plates below vdd at the return and the initial state, 1.08 and 1.32 V (drag_top_high, own row)
+     - at least 0 mV
+     - 28.1 mV
+     - fast, 1.08 V
+     - extracted cdac
+     - drag
    * - switch and bootstrap device voltage at 1.32 V (bootstrap_stress, own row)
      - at most 1.65 V
-     - 1.598 V
+     - 1.603 V
      - slow, 1.32 V
      - extracted cdac
      - bootstrap
    * - bottom-switch gate rise at 1.32 V (bootstrap_bottom_rise, own row)
      - at least 8 ns
-     - 28.7 ns
+     - 27.4 ns
      - fast, 1.32 V
      - extracted cdac
      - bootstrap
    * - top_p tracking after a full-scale step (bootstrap_track, own row)
      - at most 0.25 LSB
-     - 0.194 LSB
-     - slow
+     - 0.138 LSB
+     - slow, 1.08 V
      - extracted cdac
      - bootstrap
    * - top_n above ground on vcm (bootstrap_top_n_low, own row)
      - at least 0 mV
-     - 261.5 mV
+     - 256.9 mV
      - fast, 1.32 V
      - extracted cdac
      - bootstrap
    * - top_n below vdd on vcm (bootstrap_top_n_high, own row)
      - at least 0 mV
-     - 228.0 mV
-     - slow
+     - 185.3 mV
+     - slow, 1.08 V
+     - extracted cdac
+     - bootstrap
+   * - forward bias of a bootstrap junction, 1.08 and 1.32 V (bootstrap_junction, own row)
+     - at most 0.3 V
+     - 0.240 V
+     - fast, 1.32 V
      - extracted cdac
      - bootstrap
    * - cdac alone: DRC, LVS (signoff/cdac.toml)
@@ -358,21 +388,22 @@ the drawn and extracted array and the other blocks as schematics with estimated 
      - cdac_fixed
 
 Every planted fault fails its row in the same run: comparator_wide_integration_caps
-(decision 21.3 ns at slow), drivers_enabled_through_k0 (15 LSB in continuous conversion),
-bootstrap_p_small_boost (SNDR 15.6 dB at typical) and dac_n_wrong_half (219,382 failed checks
-of the logic testbench), and on signoff/cdac.toml axis_row_without_bottom_vias fails LVS.
+(decision at slow), drivers_enabled_through_k0 (code error in continuous conversion),
+bootstrap_p_small_boost (SNDR at typical), driver_levels_on_vdd (drag_top_low at slow, 1.32 V,
+where the drivers' level inverters on vdd take top_n to about -46 mV at k = 4) and
+dac_n_wrong_half (failed checks of the logic testbench), and on signoff/cdac.toml
+axis_row_without_bottom_vias fails LVS.
 
-The static codes are 0, 2, 255, 511, 512, 767, 1021 and 1023 for the eight inputs at every
-corner, so the error is 1 LSB at 3.418, 250.488 and 996.582 mV. The model gives the same codes
-except at 996.582 mV (1020, the ideal code) at every corner, at 250.488 mV at typical and slow
-(256) and at 3.418 mV at slow (3). Both top-plate rows at 0 V input are missed by the dip of
-top_p at each opening of its switch (-1.12 mV at typical, -2.96 mV at slow, -1.24 mV at fast;
--1.27 mV, -1.85 mV at 1.32 V), and at slow and 1.32 V the rails row also by the undershoot of
-top_n to -16.5 mV at k = 4 at 1.0 V input. Both stand on the pending list with the runs that
-were tried (design notes, Top plates over the whole cycle at 0 V input).
+The static codes are 0, 2, 255, 511, 512, 767, 1020 and 1023 for the eight inputs at typical
+and slow, and 0, 2, 255, 511, 511, 767, 1021 and 1023 at fast, so the error is 1 LSB at 3.418
+and 250.488 mV, and at fast also at 500.488 and 996.582 mV. The model gives 256 at 250.488 mV
+at typical and slow, 3 at 3.418 mV at slow, and 512 and 1020 at fast, within 1 LSB of the
+transistors at every input. The three top-plate rows at 0 V input
+are missed by about 0.5 mV, where top_p follows the vin pin (Top plates); they stand on the
+pending list after three recorded attempts.
 
-On the model the SNDR is 61.04, 60.99 and 60.63 dB at typical, slow and fast, and the SFDR
-81.9, 78.9 and 79.2 dB. The DNL is 0.263 LSB in the worst of 30 mismatch samples of the
+On the model the SNDR is 61.02, 61.01 and 60.67 dB at typical, slow and fast, and the SFDR
+83.7, 81.6 and 82.1 dB. The DNL is 0.263 LSB in the worst of 30 mismatch samples of the
 extracted array, and under 0.16 LSB in the other 28.
 
 Power is the mean over one conversion of the power drawn from vdd, vddd and vref, at typical,
@@ -385,20 +416,22 @@ with the logic as synthesised kit gates on transistors.
      - 1.08 V
      - 1.2 V
    * - analog (vdd)
-     - 16.3 uW
-     - 20.6 uW
-   * - logic (vddd)
+     - 17.6 uW
      - 21.3 uW
+   * - logic (vddd)
+     - 21.5 uW
      - 28.5 uW
-   * - reference (vref, DAC charge and the vcm divider)
-     - 18.1 uW
-     - 18.1 uW
+   * - reference (vref, DAC charge, the vcm divider and the comparator's gate divider)
+     - 19.2 uW
+     - 19.2 uW
    * - total
-     - 55.7 uW
-     - 67.3 uW
+     - 58.4 uW
+     - 69.1 uW
 
 The logic's share includes the kit buffers that load data and valid in the bench, which run
-from vddd. The reference share rose by about 4.5 uW when the vcm divider went to 10 uA.
+from vddd. The reference share rose by about 4.5 uW when the vcm divider went to 10 uA, and by
+1.1 uW with the divider that holds the comparator's preamp gates near VREF/2; the analog share
+rose by 0.7 uW with the driver change at k = 0.
 
 Top plates
 ----------
@@ -607,34 +640,36 @@ SNDR and SFDR rows use the first tone.
      - Slow
      - Fast
    * - SNDR at 14.40 kHz
-     - 61.04 dB
-     - 60.99 dB
-     - 60.63 dB
+     - 61.02 dB
+     - 61.01 dB
+     - 60.67 dB
    * - SFDR at 14.40 kHz
-     - 81.9 dB
-     - 78.9 dB
-     - 79.2 dB
+     - 83.7 dB
+     - 81.6 dB
+     - 82.1 dB
    * - top plates at 14.40 kHz, lowest and highest
-     - 22.3 and 977.9 mV
-     - 21.6 and 978.2 mV
-     - 22.8 and 977.5 mV
+     - 22.3 and 978.1 mV
+     - 21.7 and 978.3 mV
+     - 22.9 and 977.5 mV
    * - SNDR at 497.8 kHz
-     - 55.51 dB
-     - 51.70 dB
-     - 55.15 dB
+     - 56.15 dB
+     - 53.21 dB
+     - 56.28 dB
    * - SFDR at 497.8 kHz
-     - 57.8 dB
-     - 52.6 dB
-     - 57.6 dB
+     - 58.8 dB
+     - 54.4 dB
+     - 59.4 dB
    * - top plates at 497.8 kHz, lowest and highest
-     - 28.2 and 973.1 mV
-     - 28.2 and 973.0 mV
-     - 28.2 and 973.1 mV
+     - 28.2 and 973.2 mV
+     - 28.2 and 973.2 mV
+     - 28.2 and 973.2 mV
 
 Near Nyquist the input moves by up to a full scale between samples, so the N array kicks vcm
 in every conversion and the P plate tracks a fast input through an on-resistance that rises
 with the input. The second harmonic, folded to 4.4 kHz (bin 18), then limits the SFDR, and the SNDR falls
-to 51.7 dB at slow, below the 55 dB that the specification asks at the tone near 14.3 kHz.
+to 53.2 dB at slow, below the 55 dB that the specification asks at the tone near 14.3 kHz.
+Before the bootstrap change of the boosted wells it was 51.7 dB there; the larger boost
+capacitor of bootstrap_bottom raises the bottom switches' drive.
 Neither plate leaves the rails at either tone: the kick of vcm moves top_n toward mid-scale,
 not away from it, so the estimate by hand of design-review case R18, about 0.1 V beyond the
 rails, does not hold on the model.
