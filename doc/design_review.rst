@@ -187,7 +187,9 @@ table says so, and the item is on the pending list.
      - Misses the CI aim
      - Faults aim at short benches; long sweeps are make targets with recorded results.
      - README keeps each bench's CPU time and the CI wall time: 28.4 min on 8 cores in the CI
-       run of 2026-12-25, with the model, logic and flow benches added.
+       run of 2026-12-25, with the model, logic and flow benches added, and 33.9 min (174 min of
+       CPU) in the later CI run with the whole-cycle window, the reset of five clock edges and the
+       drag bench, about 4 min over the aim.
    * - R18
      - vcm moves by about 0.24 of an input step, so after a full-scale step the next code is
        112 LSB off, and near Nyquist top_n can leave the rails.

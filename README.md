@@ -16,24 +16,29 @@ Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` 
 | row | limit | figure | worst corner | from | bench |
 |---|---|---|---|---|---|
 | static code error, eight inputs | at most 2 LSB | 1 LSB at every corner | all | extracted array | static |
-| top plates above ground, whole cycle | at least 0 mV | -2.96 mV, not met (pending) | slow | extracted array | static |
-| top plates below vdd, whole cycle | at least 0 mV | 9.6 mV | fast | extracted array | static |
+| top plates above ground, whole cycle | at least 0 mV | -0.59 mV, not met (pending) | fast | extracted array | static |
+| top plates below vdd, whole cycle | at least 0 mV | 27.9 mV | fast | extracted array | static |
 | whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | extracted array | whole |
-| comparator offset sigma | at most 4 mV | 2.44 mV, 30 samples | slow | schematic | comparator_offset |
+| comparator offset sigma | at most 4 mV | 2.05 mV, 30 samples | slow | schematic | comparator_offset |
 | comparator decision at 1 mV | at most 15 ns | 4.17 ns | slow | schematic | comparator_delay |
 | comparator noise, rms (an estimate from .noise) | at most 300 uV | 222.2 uV | fast, 85 C | schematic | comparator_noise |
 | DNL under mismatch | at most 0.5 LSB (stretch 0.3) | 0.263 LSB, 30 samples | typical | extracted array | cdac_dnl |
-| SNDR, -0.5 dBFS at 14.40 kHz | at least 55 dB | 60.63 dB | fast | model | model |
-| SFDR (stretch) | at least 68 dB | 78.88 dB | slow | model | model |
+| SNDR, -0.5 dBFS at 14.40 kHz | at least 55 dB | 60.67 dB | fast | model | model |
+| SFDR (stretch) | at least 68 dB | 81.64 dB | slow | model | model |
 | model against transistors, static codes | at most 1 LSB | 1 LSB at every corner | all | model, extracted array | static |
-| total power with reference current | at most 90 uW | 67.3 uW (logic 28.5, reference 18.1) | typical, 1.2 V | extracted array | whole |
+| total power with reference current | at most 90 uW | 69.1 uW (logic 28.5, reference 19.2) | typical, 1.2 V | extracted array | whole |
 | logic testbench, reset test | 0 failures, 0 unknown bits | 0, 0 (5036 conversions) | RTL | model | logic |
 | routed logic: setup and hold slack at slow and fast with a 5 % derate, route violations | at least 0 ns, 0 | 3.253 ns, 0.124 ns, 0 | slow Liberty | routed logic | flow |
-| continuous conversion, 0 V and 749.512 mV (own row) | at most 2 LSB | 1 LSB | typical | extracted array | continuous |
-| top plates at 1.32 V, whole cycle (own rows) | at least 0 mV | -16.5 mV, not met (pending); 302.2 mV below vdd | slow; fast | extracted array | rails |
-| bootstrap device voltage at 1.32 V (own row) | at most 1.65 V | 1.598 V | slow | extracted array | bootstrap |
-| bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 28.7 ns; 0.194 LSB; 228 mV | fast; slow; slow | extracted array | bootstrap |
+| continuous conversion, 0 V, 749.512 mV and 1.0 V (own row) | at most 2 LSB | 1 LSB | typical | extracted array | continuous |
+| top plates over three conversions in a row (own rows) | at least 0 mV | -0.47 mV, not met (pending); 58.9 mV below vdd | typical | extracted array | continuous |
+| top plates at 1.32 V, whole cycle (own rows) | at least 0 mV | -0.62 mV, not met (pending); 265.1 mV below vdd | fast | extracted array | rails |
+| top plates at the return of k = 0 and the initial state of k = 4, 1.08 and 1.32 V (own rows) | at least 0 mV | 5.34 mV; 28.1 mV below vdd | slow, 1.32 V; fast, 1.08 V | extracted array | drag |
+| bootstrap device voltage at 1.32 V (own row) | at most 1.65 V | 1.603 V | slow | extracted array | bootstrap |
+| bottom-switch gate rise at 1.32 V, top_p tracking, top_n inside the rails (own rows) | at least 8 ns; at most 0.25 LSB; at least 0 mV | 27.4 ns; 0.138 LSB; 185 mV | fast; slow; slow | extracted array | bootstrap |
+| forward bias of a bootstrap junction, 1.08 and 1.32 V (own row) | at most 0.3 V | 0.240 V | fast, 1.32 V | extracted array | bootstrap |
 | cdac alone: DRC, LVS, fixed top-plate capacitance (signoff/cdac.toml) | 0, match, at most 5.3 units | 0, match, 4.43 units | fast | extracted array | cdac_fixed |
+
+The top plates stay inside the rails over the whole cycle except at 0 V input, where top_p follows the vin pin about 0.5 mV below ground. bootstrap_p draws the charge of its switch gate from the pin through the 200 Ohm source as the P switch closes, and the pin falls to about -1.4 mV; the datasheet's Top plates section has the four instants and their figures.
 
 Six planted faults are caught in the same run: in the circuits comparator_wide_integration_caps, bootstrap_p_small_boost (which takes the model's SNDR to 15.6 dB) and driver_levels_on_vdd (the drivers' level inverters on vdd, which fails drag_top_low), in the layout axis_row_without_bottom_vias, and in the logic dac_n_wrong_half and drivers_enabled_through_k0.
 
@@ -58,7 +63,7 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 | command | what it does |
 |---|---|
 | `make sim` | builds the co-simulated logic and the extracted array, and converts a default input (0.3335 V) on the whole converter at typical, printing the code; about 1.5 min |
-| `make whole` | the whole bench at typical: the converter with the logic as synthesised kit gates on transistors, about 17 min |
+| `make whole` | the whole bench at typical: the converter with the logic as synthesised kit gates on transistors, about 21 min a run |
 | `make test` | builds the cdac layout, checks it with layout/rules.py, runs the Python tests, then `signoff run` on signoff/cdac.toml and signoff/adc.toml |
 | `make layout`, `make rules`, `make extract` | the cdac GDS from layout/cdac.tcl in Magic (build/layout/cdac.gds), the LU.b and wide-line spacing check on it, and its extraction for the runs outside sign-off |
 | `make continuous`, `make long-reset`, `make transfer` | six conversions in a row of 0 V, of 749.512 mV and of 1.0 V; the release after a long reset with a late input change (about 27 min on one thread); 32 code centres between the static inputs with the INL (about 21 min on two processes) |
@@ -75,14 +80,14 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts 
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 the spec stage of signoff/adc.toml took 24.1 min on 8 cores, set by the two whole runs, the faults stage 3.6 min, and the whole of .ci/run 28.4 min of wall time and 127 min of CPU, inside the 30-minute aim (design-review case R17). A second run of .ci/run later that day, after changes to documents, comments and the pending list only, took 26.8 min and gave the same figures. The CI run before it, with fewer benches, took about 40 min, so the wall time depends on what else shares the cores.
+Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 on a clean clone the spec stage of signoff/adc.toml took 28.6 min on 8 cores, set by the two whole runs, the faults stage 4.7 min, and the whole of .ci/run 33.9 min of wall time and 174 min of CPU. That misses the 30-minute aim by about 4 min (design-review case R17): the reset of five clock edges that every converter bench now applies, and the top-plate window that runs on to the second sampling instant, lengthen static, rails, continuous and whole by about a fifth, and continuous also runs 1.0 V. On a machine of two cores the same CPU time would take about 90 min, inside the 120-minute limit of CI. A first run of .ci/run on this design stopped the whole bench at its earlier time-out of 30 min, beside the other benches, and the time-out is now 50 min.
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
-| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient from a reset of five clock edges to the second sampling instant, top plates over that whole window; then the model's parameters at the corner and the model on the same inputs | code_error_lsb, top_low_mv, top_high_mv, vin_low_mv, model_error_lsb | about 6.5 min a corner on two processes |
-| whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 17 min a run |
-| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V, of 749.512 mV and of 1.0 V after one reset, vcm carried from one to the next (design-review cases S1 and R15), top plates from the release of rst_n to the sampling instant after the last result | code_error_lsb, vcm_step_mv, top_low_mv, top_high_mv, vin_low_mv | about 4 min a corner on two processes |
-| rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the second sampling instant; its rows run at 1.32 V | top_low_mv, top_high_mv, vin_low_mv | about 2.5 min a corner on two processes |
+| static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient from a reset of five clock edges to the second sampling instant, top plates over that whole window; then the model's parameters at the corner and the model on the same inputs | code_error_lsb, top_low_mv, top_high_mv, vin_low_mv, model_error_lsb | about 9 min a corner on two processes |
+| whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 21 min a run |
+| continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V, of 749.512 mV and of 1.0 V after one reset, vcm carried from one to the next (design-review cases S1 and R15), top plates from the release of rst_n to the sampling instant after the last result | code_error_lsb, vcm_step_mv, top_low_mv, top_high_mv, vin_low_mv | about 6 min on three processes |
+| rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the second sampling instant; its rows run at 1.32 V | top_low_mv, top_high_mv, vin_low_mv | about 4 min a corner on two processes |
 | bootstrap | deck | the three bootstraps with the drawn switches, the cdac lines, vcm_ref and the comparator as loads; full-scale steps either way | rise, fall, boost, settling, tracking error, stress_v, junction_forward_v, gate-bulk and reverse junction bias apart | about 30 s a run |
 | comparator_offset | deck | comparator with buffered clock and output loads, trip point by twelve halvings of the differential input | offset_mv, tail_vds_mv | 3.9 min for 30 samples at slow |
 | comparator_delay | deck | 1 mV after a -50 mV decision, estimated wire loads | decision_ns, tail_vds_mv | 4 s |
