@@ -127,8 +127,8 @@ table says so, and the item is on the pending list.
      - No precharge: at the rising edge of k = 0 the bottom-sampled drivers tri-state at their
        last levels, the other P lines and the N lift return, and top_n closes onto vcm. The P
        switch and P lift return at k = 1 (design notes, Top plates over the whole cycle at 0 V
-       input). The priming cycles move no line. Both figures now run from the release of
-       rst_n to the load edge.
+       input). The priming cycles move no line. Both figures ran from the release of rst_n to
+       the load edge, and now run on to the second sampling instant (R19).
      - static (1.08 V) and rails (1.32 V, a row of the project's own) at every corner. top_n
        stays inside the rails. top_p at 0 V input is still below ground by about 1 mV at the
        opening of its switch, so top_plate_low and rails_top_low stand on the pending list with
