@@ -179,7 +179,7 @@ def drivers():
     # to vref, so neither path gains drive with vdd (the pull-downs took top_n to -16 mV at
     # slow, 1.32 V with data at vddd), and the data device is wider than its enable, so the
     # pull-down matches its old strength at 1.08 V. The low end is then approached from above
-    # and the high end keeps 35 mV or more below vdd.
+    # and the high end keeps 28 mV or more below vdd (drag bench, fast, 1.08 V).
     out += ["* pull-down enable follows drive_b, as the pull-ups do, at vref level",
             mos("Xenable_p", "enable", "drive_b", "vref", "vref", "pmos", 1.0),
             mos("Xenable_n", "enable", "drive_b", "vss", "vss", "nmos", 0.5), ""]
@@ -193,8 +193,8 @@ def drivers():
     # width ratio serves both (top_p went 57 mV over vdd at 1.0 V input and 54 mV under
     # ground at 0 V input). The return edge alone is slowed at the driver's gate, which
     # limits the moving current while the held gates stay fully on.
-    out += ["* drivers from vref, gates levelled to vref; the 128-unit half settles in the search",
-            "* within 25 ns at slow, smaller groups scale down to minimum width"]
+    out += ["* drivers from vref with their gates levelled to vref; smaller groups scale down",
+            "* to minimum width"]
     for side in "pn":
         for line in range(LINES):
             out += driver(side, line)
