@@ -81,8 +81,8 @@ Cycles are counted from the rising clock edge, k = 0 to 13, with T = 71.4 ns.
 No line is precharged between conversions. top_n is on vcm while the N bottoms return to vin,
 and with a constant input the N bottoms end each search near VIN, so vcm sees little more than
 the switch and bootstrap charge of each cycle. The P plate keeps its lift until its own switch
-closes, so at 0 V input it holds about 1.5 mV above ground while its bottom-sampled lines return
-to vin. The comparator's preamp gates leave the plates at k = 0 and are held together near
+closes, so at 0 V input it settles 1.1 to 1.6 mV above ground once its bottom-sampled lines have
+returned to vin. The comparator's preamp gates leave the plates at k = 0 and are held together near
 VREF/2 while the plates track, so the charge that a plate holds never includes gate charge taken
 at VIN, and the first conversion after reset finds the gates where every later one does.
 
@@ -513,7 +513,7 @@ pin or a switch edge on it rather than a DAC line:
   the charge of its switch gate, about 35 fC, from the vin pin through the 200 Ohm source, the
   pin falls to about -1.4 mV, and the plate follows it through the switch.
 
-Before k = 1 the plate sits 1.3 to 1.5 mV above ground at every corner, the share of the P
+Before k = 1 the plate sits 1.1 to 1.6 mV above ground at every corner and both supplies, the share of the P
 lift, so the floating plate itself stays above ground. The vin pin falls further, to -3 to
 -6 mV, when the bottom switches open at the falling edge of k = 3, but top_p is then off the
 pin. top_plate_low, rails_top_low and continuous_top_low therefore stay on the pending list
