@@ -23,7 +23,8 @@ Ports
      - Function
    * - vin
      - analog in
-     - input, 0 to 1.0 V, sampled on the rising clock edge of cycle 3
+     - input, 0 to 1.0 V, from a source of at most 200 Ohm (that of every bench), sampled on
+       the rising clock edge of cycle 3
    * - vref
      - analog in
      - reference, 1.0 V from the board; it also feeds the DAC drivers, the vcm divider and the
@@ -108,8 +109,10 @@ rst_n must be held low for at least five rising edges of clk (about 340 ns at 14
 clock running, once vdd, vddd and vref are up. Every converter bench applies exactly this reset:
 rst_n is asserted 1 ns into the run and released 4.75 clock periods later, in the low phase of
 clk. While rst_n is low the converter tracks the input, data and valid are 0 and no DAC line
-moves, and the plates, the boost capacitors and the comparator's preamp gates settle from
-power-up. After the release of rst_n, two priming cycles open every switch, so that each bootstrap
+moves. The boost capacitors and the comparator's preamp gates settle during the reset, but vcm
+does not. It charges from its divider with a time constant near 0.7 us (Reference and vcm), so
+in the first conversions after power-up top_n goes below ground at the 1.0 V end of the range.
+After the release of rst_n, two priming cycles open every switch, so that each bootstrap
 recharges its boost capacitor before the first sampling instant, and the first conversion
 starts. No driver is enabled in priming; the lifts step with the opening of the top switches,
 as at a sampling instant. The first seven results load data with valid low. During a long reset the boost
@@ -190,13 +193,14 @@ the drawn and extracted array and the other blocks as schematics with estimated 
      - Bench
    * - static code error, eight inputs (static_code_error)
      - at most 2 LSB
-     - 1 LSB at every corner
+     - 1 LSB on the first conversion after reset, which valid flags; 2 LSB at 749.512 mV once
+       vcm has settled (``make continuous``, typical)
      - all
      - extracted cdac
      - static
    * - top plates above ground, whole cycle (top_plate_low)
      - at least 0 mV
-     - -0.59 mV, not met
+     - -0.59 mV, not met, out of reach
      - fast
      - extracted cdac
      - static
@@ -398,9 +402,12 @@ The static codes are 0, 2, 255, 511, 512, 767, 1020 and 1023 for the eight input
 and slow, and 0, 2, 255, 511, 511, 767, 1021 and 1023 at fast, so the error is 1 LSB at 3.418
 and 250.488 mV, and at fast also at 500.488 and 996.582 mV. The model gives 256 at 250.488 mV
 at typical and slow, 3 at 3.418 mV at slow, and 512 and 1020 at fast, within 1 LSB of the
-transistors at every input. The three top-plate rows at 0 V input
-are missed by about 0.5 mV, where top_p follows the vin pin (Top plates); they stand on the
-pending list after three recorded attempts.
+transistors at every input. Each of these codes is the first conversion after the reset of
+five clock edges, started with vcm at its divider's operating point, and loads with valid low.
+Once vcm has settled to its level in continuous use, 749.512 mV reads 769 for 767, 2 LSB, at
+typical (``make continuous``; Reference and vcm). The three top-plate rows at 0 V input are
+missed by about 0.5 mV, at four instants of the cycle (Top plates); they stand on the pending
+list after three recorded attempts, and the locked limits mark top_plate_low out of reach.
 
 On the model the SNDR is 61.02, 61.01 and 60.67 dB at typical, slow and fast, and the SFDR
 83.7, 81.6 and 82.1 dB. The DNL is 0.263 LSB in the worst of 30 mismatch samples of the
@@ -438,7 +445,11 @@ Top plates
 
 Both top plates must stay between ground and vdd over the whole conversion cycle, from the
 release of rst_n through the return at k = 0 to the next sampling instant, which belongs to
-every conversion in continuous use. static (1.08 V, eight inputs), rails (1.32 V, 0 V and
+every conversion in continuous use. They do not in two cases: at 0 V input, where top_p goes
+about 0.5 mV below ground (below), and at the 1.0 V end in the first conversions after
+power-up, where top_n goes below ground while vcm still charges from its divider (Reset and the
+first results). Every converter bench starts with vcm at its divider's operating point, so none
+shows the second case. static (1.08 V, eight inputs), rails (1.32 V, 0 V and
 1.0 V) and continuous (typical, three conversions of 0 V, 749.512 mV and 1.0 V) take their
 figures over that window, and print the vin pin's own lowest voltage beside them, since at 0 V
 input top_p tracks the pin. drag repeats the two events at the ends of the range on the array
@@ -502,8 +513,8 @@ At 1.0 V input top_p returns to within a few mV of VIN at k = 0 without passing 
 stays a few mV above ground from k = 4 on (3.9 to 6.1 mV in rails). The closest approach to vdd is top_n
 at k = 4 with 0 V input, 27.9 mV below vdd at fast, 1.08 V, where the N pull-ups carry it about
 77 mV past its level of 0.98 V. At 0 V input top_p
-still goes about 0.5 mV below ground at four instants, and at each the plate follows the vin
-pin or a switch edge on it rather than a DAC line:
+still goes about 0.5 mV below ground at four instants, where the plate follows the vin pin or
+a switch edge on it, or held lines dragged by the move of other lines (design-review case R30):
 
 - the opening of the P switch at the start of priming and at each sampling instant, for well
   under a nanosecond before the lift step lands (-0.43 to -0.48 mV);
@@ -725,8 +736,7 @@ vcm.
 At 0 V vcm settles about 1.2 mV below VREF/2. At 749.512 mV it falls by 2.7 mV over six
 conversions and the code settles 2 LSB above the ideal 767, at the limit of the static row.
 Doubling the divider's current from 5 uA did not move this drift, so the divider's resistance
-does not set it, and it stands on the pending list. The single conversion of the static bench samples with vcm at its first value,
-so it does not see that drift; the continuous row (three conversions) sees part of it.
+does not set it, and it stands on the pending list.
 
 Input steps
 -----------

@@ -15,8 +15,8 @@ Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` 
 
 | row | limit | figure | worst corner | from | bench |
 |---|---|---|---|---|---|
-| static code error, eight inputs | at most 2 LSB | 1 LSB at every corner | all | extracted array | static |
-| top plates above ground, whole cycle | at least 0 mV | -0.59 mV, not met (pending) | fast | extracted array | static |
+| static code error, eight inputs | at most 2 LSB | 1 LSB on the first conversion after reset, which valid flags; 2 LSB at 749.512 mV once vcm has settled (`make continuous`, typical) | all | extracted array | static |
+| top plates above ground, whole cycle | at least 0 mV | -0.59 mV, not met, out of reach (pending) | fast | extracted array | static |
 | top plates below vdd, whole cycle | at least 0 mV | 27.9 mV | fast | extracted array | static |
 | whole converter, gate-level logic | at most 2 LSB | 1 LSB (340 for 341) | typical | extracted array | whole |
 | comparator offset sigma | at most 4 mV | 2.05 mV, 30 samples | slow | schematic | comparator_offset |
@@ -38,7 +38,7 @@ Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` 
 | forward bias of a bootstrap junction, 1.08 and 1.32 V (own row) | at most 0.3 V | 0.240 V | fast, 1.32 V | extracted array | bootstrap |
 | cdac alone: DRC, LVS, fixed top-plate capacitance (signoff/cdac.toml) | 0, match, at most 5.3 units | 0, match, 4.43 units | fast | extracted array | cdac_fixed |
 
-The top plates stay inside the rails over the whole cycle except at 0 V input, where top_p follows the vin pin about 0.5 mV below ground. bootstrap_p draws the charge of its switch gate from the pin through the 200 Ohm source as the P switch closes, and the pin falls to about -1.4 mV; the datasheet's Top plates section has the four instants and their figures.
+The top plates stay inside the rails over the whole cycle except at 0 V input, where top_p goes about 0.5 mV below ground, and at the 1.0 V end in the first conversions after power-up, where top_n goes below ground while vcm still charges from its divider. At 0 V input bootstrap_p draws the charge of its switch gate from the pin through the 200 Ohm source as the P switch closes, and the pin falls to about -1.4 mV; the datasheet's Top plates section has the four instants and their figures.
 
 Six planted faults are caught in the same run: in the circuits comparator_wide_integration_caps, bootstrap_p_small_boost (which takes the model's SNDR to 15.6 dB) and driver_levels_on_vdd (the drivers' level inverters on vdd, which fails drag_top_low), in the layout axis_row_without_bottom_vias, and in the logic dac_n_wrong_half and drivers_enabled_through_k0.
 
@@ -46,7 +46,7 @@ Six planted faults are caught in the same run: in the circuits comparator_wide_i
 
 | port | direction | function |
 |---|---|---|
-| vin | analog in | input, 0 to 1.0 V |
+| vin | analog in | input, 0 to 1.0 V, from a source of at most 200 Ohm (that of every bench) |
 | vref | analog in | reference, 1.0 V |
 | clk | in | 14 MHz clock |
 | rst_n | in | reset, active low; the converter tracks while it is low |
