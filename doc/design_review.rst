@@ -282,3 +282,55 @@ who read the changed plan against the landed design by hand.
      - Misses the step row
      - A class-AB buffer loop with the load as its dominant pole.
      - Not built; on the pending list.
+
+Review of the top plates at 0 V input and of the next drawn blocks
+------------------------------------------------------------------
+
+A review read the static waveforms of a fresh-clone CI run at every corner, and one more
+reviewer read the changed plan for the top plates at 0 V input and for drawing the comparator
+and the bootstraps. The locked limits now mark top_plate_low out of reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R28
+     - The track dip at k = 1 at 0 V input is mostly bootstrap_p drawing its gate charge from
+       the vin pin, which a gate charged from vdd would remove; it was filed as the pin's.
+     - The best figure is worse than the design allows
+     - Charge bootstrap_p's gate from vdd before the boost, through a PMOS in the well tied to
+       the boost capacitor's top; retake the best figures.
+     - Not built; on the pending list.
+   * - R29
+     - Once the comparator and the bootstraps are drawn, two planted faults patch schematic text
+       that the extracted netlists no longer use, and benches probe unlabelled inner nets.
+     - Two faults lost; stress and junction rows unread
+     - Faults patch the schematic and the layout script alike; one size table for both; every
+       probed net labelled.
+     - Not built (the blocks are not drawn); on the pending list.
+   * - R30
+     - At the falling edge of k = 0 the bottom-sampled P units fall in about 4 ns while top_p
+       floats and drag held lines: drag, not the pin.
+     - A fixable dip filed as out of reach
+     - Slow those edges about threefold or stiffen the held lines; the drag bench gains the
+       k = 0.5 event.
+     - Not built; on the pending list.
+   * - R31
+     - A balance refit by the transfer formula starts about 0.7 LSB off, and each change of n_s
+       moves the logic, the drivers and the drawn array.
+     - Misses the offset budget; a logic and layout change per try
+     - Fit to the measured transfer at typical, check slow and fast, with the knobs that leave
+       the logic alone first.
+     - Not built; on the pending list.
+   * - R32
+     - Drawing bootstrap_p beside its switch removes part of its estimated gate load and speeds
+       its gate rise toward top_p's own time constant, near the device-voltage limit.
+     - Device-voltage rule at the R14 crossing
+     - A drawn ramp capacitance or a longer ramp resistor, re-tuned on the extracted cell; a row
+       of the project's own for bootstrap_p's rise time.
+     - Not built (bootstrap_p is not drawn); on the pending list.
