@@ -60,6 +60,8 @@ Six planted faults are caught in the same run: in the circuits comparator_wide_i
 
 The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin). It judges every row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
+With the locked limits of 2026-12-26, signoff 1.6c does not judge most of signoff/adc.toml. It reads each entry of top_plate_low's out_of_reach as the path of a record file, and the lock gives three sentences there, so the spec check stops at top_plate_low with "signoff itself failed". No row after static_code_error gets a verdict, and no planted fault of signoff/adc.toml is judged. The benches still run, and signoff writes every row's figure and status to build/signoff/adc/spec/table.md, which .ci/run prints; that table is no verdict. The pending rows adc:spec:run and adc:faults:* say so, with reasons starting 'tool:'. Only the lock's owner can change the lock.
+
 | command | what it does |
 |---|---|
 | `make sim` | builds the co-simulated logic and the extracted array, and converts a default input (0.3335 V) on the whole converter at typical, printing the code; about 1.5 min |
@@ -74,7 +76,7 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 | `make flow` | the kit's stock OpenROAD flow on sar_logic, then timing of the routed logic at the slow and fast Liberty corners, about 2 min |
 | `make crossings` | each block's shortest bench at slow and -20 C, fast at 85 C and 1.08 V, fast at -20 C and 1.32 V, and passives against transistors, through crossings/adc.toml, which CI does not run |
 | `make cosim`, `make synth` | the co-simulated logic for the every-corner benches, and the gate-level logic for the whole bench |
-| `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending |
+| `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending and the spec table of signoff/adc.toml |
 
 The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts from `$FLOW_HOME` (default /opt/orfs/flow in .ci/run). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, Yosys for the gate-level logic, Icarus Verilog 13 for the model and the logic testbenches, and OpenROAD for the flow. Magic draws the array and KLayout's Python module (pip's klayout) runs layout/rules.py. pytest, klayout and numpy are installed by .ci/run into build/venv; matplotlib is needed only by the plot scripts. The longer runs are make targets whose results are recorded in the datasheet with the run that made them.
 
