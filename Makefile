@@ -61,7 +61,7 @@ check-array:
 sim: cosim extract
 	$(PYTHON) benches/convert.py build/sim 0.3335
 
-# the whole converter with gate-level logic, reset and one conversion, about 21 min
+# the whole converter with gate-level logic, reset and one conversion, about 18 min
 whole: synth
 	signoff sim signoff/adc.toml whole --corner typical
 

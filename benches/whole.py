@@ -24,7 +24,7 @@ def main():
         raise SystemExit(f"{logic} is missing: run make synth")
     stop = result_stop_ns()
     run(folder, [("whole", deck("whole converter, gate-level logic", logic, INPUT_V, stop,
-                                "whole.txt", VECTORS, max_step_ns=0.1))], jobs=1)
+                                "whole.txt", VECTORS, max_step_ns=0.25))], jobs=1)
     whole.main(folder)
 
 

@@ -65,7 +65,7 @@ With the locked limits of 2026-12-26, signoff 1.6c does not judge most of signof
 | command | what it does |
 |---|---|
 | `make sim` | builds the co-simulated logic and the extracted array, and converts a default input (0.3335 V) on the whole converter at typical, printing the code; about 1.5 min |
-| `make whole` | the whole bench at typical: the converter with the logic as synthesised kit gates on transistors, about 21 min a run |
+| `make whole` | the whole bench at typical: the converter with the logic as synthesised kit gates on transistors, about 18 min a run |
 | `make test` | builds the cdac layout, checks it with layout/rules.py, runs the Python tests, then `signoff run` on signoff/cdac.toml and signoff/adc.toml |
 | `make layout`, `make rules`, `make extract` | the cdac GDS from layout/cdac.tcl in Magic (build/layout/cdac.gds), the LU.b and wide-line spacing check on it, and its extraction for the runs outside sign-off |
 | `make continuous`, `make long-reset`, `make transfer` | six conversions in a row of 0 V, of 749.512 mV and of 1.0 V; the release after a long reset with a late input change (about 27 min on one thread); 32 code centres between the static inputs with the INL (about 21 min on two processes) |
@@ -82,12 +82,12 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts 
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. The times are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. In the CI run of 2026-12-25 on a clean clone the spec stage of signoff/adc.toml took 28.6 min on 8 cores, set by the two whole runs, the faults stage 4.7 min, and the whole of .ci/run 33.9 min of wall time and 174 min of CPU. That misses the 30-minute aim by about 4 min (design-review case R17): the reset of five clock edges that every converter bench now applies, and the top-plate window that runs on to the second sampling instant, lengthen static, rails, continuous and whole by about a fifth, and continuous also runs 1.0 V. On a machine of two cores the same CPU time would take about 90 min, inside the 120-minute limit of CI. A first run of .ci/run on this design stopped the whole bench at its earlier time-out of 30 min, beside the other benches, and the time-out is now 50 min.
+Each bench runs one ngspice process on one thread per run. The times in the table are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. CI's budget is 30 min of wall time on 8 cores and at most 150 min of CPU for the whole of .ci/run, so that a machine of two cores also finishes inside CI's limit of 120 min; every new bench brings its own saving. The design misses it (design-review case R17, pending row r17_ci_budget). In the CI run of 2026-12-26 on a clean clone of c93171e with an empty HOME, on 8 cores, the whole of .ci/run took 47.9 min of wall time and 265 min of CPU (user and system time of /usr/bin/time -v); the spec stage of signoff/adc.toml took 39.8 min, set by the two whole runs of about 37 min each beside the other benches, and the faults stage 7.2 min. signoff stopped that spec check at top_plate_low only after every bench had run (see Using the project), so the figure is that of a full run. On two cores, 265 min of CPU would take about 133 min, past the limit. The same circuits and benches read 221 min of CPU and 42.6 min on a clean clone of 7629e07, and 174 min and 33.9 min in the run of 2026-12-25 on cf3862f, which differs from 7629e07 in comments and documents only; the spread between runs of one design is that of the machine they ran on. Summed over each ngspice run of the 2026-12-26 run, from its deck's writing to its log's last line, while runs shared the cores (so each sum is above its CPU time; the sums come to 370 min against 265 min of CPU): static 146 min in 54 runs (24 conversions and 30 block runs for the model), whole 74 min in 2, continuous 42 min in 3, rails 41 min in 6, drag 12 min, bootstrap 7.5 min, comparator_offset 7.4 min, cdac_dnl 4.9 min, model 3.7 min, and the planted faults 32 min, most of it drivers_enabled_through_k0 (20 min) and driver_levels_on_vdd (10 min). Since that run the whole bench takes a 0.25 ns step in place of 0.1 ns, which gave the same codes, edges within 3 ps and power within 0.1 % in 17.5 min of CPU a run in place of 26.9 min (scratch runs at typical, design notes). A first run of .ci/run on an earlier design stopped the whole bench at its earlier time-out of 30 min, beside the other benches, and the time-out is now 50 min.
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
 | static | command, `benches/static.py` | the whole converter with the logic co-simulated from its RTL (Verilator through d_cosim) and kit buffers at every logic pin; eight inputs at code centres from 0 to 1.0 V, each its own transient from a reset of five clock edges to the second sampling instant, top plates over that whole window; then the model's parameters at the corner and the model on the same inputs | code_error_lsb, top_low_mv, top_high_mv, vin_low_mv, model_error_lsb | about 9 min a corner on two processes |
-| whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 21 min a run |
+| whole | command, `benches/whole.py` | the whole converter with sar_logic as synthesised kit gates on transistors, reset and one conversion of 0.3335 V, at 1.08 V and 1.2 V | code_error_lsb, total_uw and its analog, logic and reference shares | about 18 min a run at a 0.25 ns step |
 | continuous | command, `benches/continuous.py` | the whole converter with co-simulated logic, three conversions in a row of 0 V, of 749.512 mV and of 1.0 V after one reset, vcm carried from one to the next (design-review cases S1 and R15), top plates from the release of rst_n to the sampling instant after the last result | code_error_lsb, vcm_step_mv, top_low_mv, top_high_mv, vin_low_mv | about 6 min on three processes |
 | rails | command, `benches/rails.py` | the whole converter at 0 V and 1.0 V input, top plates from the release of rst_n to the second sampling instant; its rows run at 1.32 V | top_low_mv, top_high_mv, vin_low_mv | about 4 min a corner on two processes |
 | bootstrap | deck | the three bootstraps with the drawn switches, the cdac lines, vcm_ref and the comparator as loads; full-scale steps either way | rise, fall, boost, settling, tracking error, stress_v, junction_forward_v, gate-bulk and reverse junction bias apart | about 30 s a run |
