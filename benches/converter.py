@@ -143,9 +143,9 @@ def deck(title, logic, vin, stop_ns, table, vectors, reset_edge=False, max_step_
     is reset by an edge of rst_n, not by its level, so with reset_edge rst_n starts high
     and is asserted 1 ns into the run, as at power-on. Past max_step_ns the time step is
     left to the truncation error; the co-simulated converter runs with half the time points
-    at 1 ns. The gate-level one stops with a time step too small at 1 ns and loses the
-    logic's state at 0.5 ns, so it takes 0.25 ns, which gives the edges of a 0.1 ns run
-    within 3 ps and its supply power within 0.1 %.
+    at 1 ns. The gate-level one stops with a time step too small at 1 ns and at 0.5 ns,
+    so it takes 0.25 ns, which gives the edges of a 0.1 ns run within 3 ps and its supply
+    power within 0.1 %.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))

@@ -110,12 +110,11 @@ small" at a logic edge, at node vin. The whole bench limited the step to 0.1 ns;
 co-simulated benches keep 1 ns.
 
 At 0.1 ns a whole run took 26.9 min of CPU alone (typical, 1.08 V, scratch copy of the CI run
-of 2026-12-26), the largest single run of CI. At 1 ns it stopped again at 609 ns, at node vin.
-At 0.5 ns it ran to the end, but the logic lost its state after the first sampling instant:
-track_p never rose for the second track and no result loaded. At 0.25 ns it took 17.5 min and
-gave the 0.1 ns run's code (340), its track, clock and data edges within 3 ps, and its supply
-power within 0.1 % (58.383 against 58.352 uW); at 1.2 V it gave code 340, edges within 3 ps
-and 69.075 against 69.055 uW in 17.4 min. The whole bench now takes 0.25 ns.
+of 2026-12-26), the largest single run of CI. At 1 ns it stopped again at 609 ns, at node vin,
+and at 0.5 ns at 1609.5 ns, at node vin, before the second track. At 0.25 ns it took 17.5 min
+and gave the 0.1 ns run's code (340), its track, clock and data edges within 3 ps, and its
+supply power within 0.1 % (58.383 against 58.352 uW); at 1.2 V it gave code 340, edges within
+3 ps and 69.075 against 69.055 uW in 17.4 min. The whole bench now takes 0.25 ns.
 
 Hold race between the counter and the dac flops
 -----------------------------------------------

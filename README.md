@@ -82,7 +82,7 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts 
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. The times in the table are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. CI's budget is 30 min of wall time on 8 cores and at most 150 min of CPU for the whole of .ci/run, so that a machine of two cores also finishes inside CI's limit of 120 min with room to spare; every new bench brings its own saving. The design misses it (design-review case R17, pending row r17_ci_budget). In the CI run of 2026-12-26 on a clean clone of acb1fe3 with an empty HOME, on 8 cores, the whole of .ci/run took 37.8 min of wall time and 229 min of CPU (user and system time of /usr/bin/time -v); the spec stage of signoff/adc.toml took 29.4 min, set by the two whole runs of about 26 min each beside the other benches, and the faults stage 7.3 min. signoff stopped that spec check at top_plate_low only after every bench had run (see Using the project), so the figure is that of a full run. On two cores, 229 min of CPU would take about 115 min, just inside the limit. Summed over each ngspice run of that CI run, from its deck's writing to its log's last line, while runs shared the cores (so each sum is above its CPU time; the sums come to 317 min against 229 min of CPU): static 128 min in 54 runs (24 conversions and 30 block runs for the model), whole 53 min in 2, rails 35 min in 6, continuous 34 min in 3, drag 11 min, comparator_offset 8.4 min, bootstrap 6.2 min, cdac_dnl 4.9 min, model 3.2 min, and the planted faults 34 min, most of it drivers_enabled_through_k0 (21 min) and driver_levels_on_vdd (10 min). The whole bench runs at a 0.25 ns step since that commit, in place of 0.1 ns, which gave the same codes, edges within 3 ps and power within 0.1 % in 17.5 min of CPU a run in place of 26.9 min (scratch runs at typical, design notes). The run before it, on a clean clone of c93171e with the 0.1 ns step, took 47.9 min and 265 min of CPU; the same circuits and benches read 221 min and 42.6 min on a clean clone of 7629e07, and 174 min and 33.9 min in the run of 2026-12-25 on cf3862f, which differs from 7629e07 in comments and documents only, so runs of one design spread with the machine that they ran on. A first run of .ci/run on an earlier design stopped the whole bench at its earlier time-out of 30 min, beside the other benches, and the time-out is now 50 min.
+Each bench runs one ngspice process on one thread per run. The times in the table are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. CI's budget is 30 min of wall time on 8 cores and at most 150 min of CPU for the whole of .ci/run, so that a machine of two cores also finishes inside CI's limit of 120 min with room to spare; every new bench brings its own saving. The design misses it (design-review case R17, pending row r17_ci_budget). In the CI run of 2026-12-26 on a clean clone of acb1fe3 with an empty HOME, on 8 cores, the whole of .ci/run took 37.8 min of wall time and 229 min of CPU (user and system time of /usr/bin/time -v); the spec stage of signoff/adc.toml took 29.4 min, set by the two whole runs of about 26 min each beside the other benches, and the faults stage 7.3 min. signoff stopped that spec check at top_plate_low only after every bench had run (see Using the project), so the figure is that of a full run. On two cores, 229 min of CPU would take about 115 min, just inside the limit. Summed over each ngspice run of that CI run, from its deck's writing to its log's last line, while runs shared the cores (so each sum is above its CPU time; the sums come to 317 min against 229 min of CPU): static 128 min in 54 runs (24 conversions and 30 block runs for the model), whole 53 min in 2, rails 35 min in 6, continuous 34 min in 3, drag 11 min, comparator_offset 8.4 min, bootstrap 6.2 min, cdac_dnl 4.9 min, model 3.2 min, and the planted faults 34 min, most of it drivers_enabled_through_k0 (21 min) and driver_levels_on_vdd (10 min). The next CI run, on a clean clone of 36dd732 (documents and pending text only), took 34.3 min of wall time and 206 min of CPU with the same figures; its per-bench sums were not kept. The whole bench runs at a 0.25 ns step since acb1fe3, in place of 0.1 ns, which gave the same codes, edges within 3 ps and power within 0.1 % in 17.5 min of CPU a run in place of 26.9 min (scratch runs at typical, design notes). The run before it, on a clean clone of c93171e with the 0.1 ns step, took 47.9 min and 265 min of CPU; the same circuits and benches read 221 min and 42.6 min on a clean clone of 7629e07, and 174 min and 33.9 min in the run of 2026-12-25 on cf3862f, which differs from 7629e07 in comments and documents only, so runs of one design spread with the machine that they ran on. A first run of .ci/run on an earlier design stopped the whole bench at its earlier time-out of 30 min, beside the other benches, and the time-out is now 50 min.
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
