@@ -60,8 +60,6 @@ Six planted faults are caught in the same run: in the circuits comparator_wide_i
 
 The sign-off tool `signoff` must be installed (it is on the project's machines at /usr/local/bin). It judges every row of the specification at its corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
-With the locked limits of 2026-12-26, signoff 1.6c does not judge most of signoff/adc.toml. It reads each entry of top_plate_low's out_of_reach as the path of a record file, and the lock gives three sentences there, so the spec check stops at top_plate_low with "signoff itself failed". No row after static_code_error gets a verdict, and no planted fault of signoff/adc.toml is judged. The benches still run, and signoff writes every row's figure and status to build/signoff/adc/spec/table.md, which .ci/run prints; that table is no verdict. The pending rows adc:spec:run and adc:faults:* say so, with reasons starting 'tool:'. Only the lock's owner can change the lock.
-
 | command | what it does |
 |---|---|
 | `make sim` | builds the co-simulated logic and the extracted array, and converts a default input (0.3335 V) on the whole converter at typical, printing the code; about 1.5 min |
