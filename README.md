@@ -11,7 +11,7 @@ capdualsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG
 
 ## Results
 
-Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` in the CI run of 2026-12-26 on a clean clone of 28b9ba6, which ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF OPEN on signoff/adc.toml: the three rows that fail, all at 0 V input, are on the pending list, and top_plate_low is marked out of reach in the locked limits. The cdac (both arrays and their switches) comes from its extracted layout; the drivers, bootstraps, comparator and vcm_ref are schematics with estimated wire loads, so signoff labels each row "on the schematic". The SNDR and agreement rows come from the real-number model with its parameters from block runs at the same corner. The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), at 1.08 V unless named. Rows not met are on the pending list; the datasheet has every row with its corner and bench.
+Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` in the CI run of 2026-12-26 on a clean clone of 28b9ba6, which ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF OPEN on signoff/adc.toml: the three rows that fail, all at 0 V input, are on the pending list, and top_plate_low is marked out of reach in the locked limits. The cdac (both arrays and their switches) comes from its extracted layout; the drivers, bootstraps, comparator and vcm_ref are schematics with estimated wire loads, so signoff labels each row "on the schematic". The SNDR and agreement rows come from the real-number model with its parameters from block runs at the same corner. The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), at 1.08 V unless named. The datasheet has every row with its corner and bench.
 
 | row | limit | figure | worst corner | from | bench |
 |---|---|---|---|---|---|
