@@ -410,3 +410,18 @@ typical, 1.32 V from -2.05 to -0.55 mV.
 A 0.6 um lift pull-up in place of the minimum one, tried in a scratch copy to land the lift
 sooner at the sampling instant, deepened the dip there from -0.46 to -0.73 mV (rails, typical,
 1.32 V), so the lift driver stays at minimum.
+
+A CI run that stopped in the spec check
+---------------------------------------
+
+The project's CI ran .ci/run on 1b82e29 for 2996 s and stopped with SIGNOFF FAIL in the spec
+check of signoff/adc.toml, where the same commit ended SIGNOFF OPEN in .ci/run on a clean clone
+on an 8-core machine here (39.6 min). The part of CI's output that could be read held the
+check's notes but not its failed items, so which item failed was not seen. signoff counts a
+command bench as one core, while static, continuous and rails start two or three ngspice
+processes each; beside the other benches static took 20 to 22 min a corner against a time-out
+of 30 min, and whole 27 to 29 min against 50. The faults stage took as long in CI as here and
+the spec stage about 470 s longer, so a machine about a third slower under that load would
+take static to its time-out; that is the likely cause, not a seen one. The time-outs of static,
+whole and continuous are now 60 min, and when make test fails .ci/run prints signoff's check
+lines, failed items and verdicts again as the last lines of its output.

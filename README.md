@@ -74,7 +74,7 @@ The sign-off tool `signoff` must be installed (it is on the project's machines a
 | `make flow` | the kit's stock OpenROAD flow on sar_logic, then timing of the routed logic at the slow and fast Liberty corners, about 2 min |
 | `make crossings` | each block's shortest bench at slow and -20 C, fast at 85 C and 1.08 V, fast at -20 C and 1.32 V, and passives against transistors, through crossings/adc.toml, which CI does not run |
 | `make cosim`, `make synth` | the co-simulated logic for the every-corner benches, and the gate-level logic for the whole bench |
-| `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending and the spec table of signoff/adc.toml |
+| `bash .ci/run` | what CI runs: installs the packages, builds from source, `make test`, prints signoff/pending and the spec table of signoff/adc.toml; when `make test` fails, it prints signoff's check lines, failed items and verdicts again as its last lines and exits 1 |
 
 The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts from `$FLOW_HOME` (default /opt/orfs/flow in .ci/run). The build needs ngspice 45 with its d_cosim code model and its vlnggen script, Verilator and a C++ compiler for the co-simulated logic, Yosys for the gate-level logic, Icarus Verilog 13 for the model and the logic testbenches, and OpenROAD for the flow. Magic draws the array and KLayout's Python module (pip's klayout) runs layout/rules.py. pytest, klayout and numpy are installed by .ci/run into build/venv; matplotlib is needed only by the plot scripts. The longer runs are make targets whose results are recorded in the datasheet with the run that made them.
 
