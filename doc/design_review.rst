@@ -189,9 +189,9 @@ table says so, and the item is on the pending list.
      - README keeps each bench's CPU time and the CI wall time: 28.4 min on 8 cores in the CI
        run of 2026-12-25, with the model, logic and flow benches added, and 33.9 min (174 min of
        CPU) in the later CI run with the whole-cycle window, the reset of five clock edges and the
-       drag bench, about 4 min over the aim. The CI run of 2026-12-26 on a clean clone of
-       28b9ba6, with the whole bench at a 0.25 ns step, took 42.1 min and 247 min of CPU on 8
-       cores, over the budget of 150 min of CPU that lets a machine of two cores finish inside
+       drag bench, about 4 min over the aim. The run of .ci/run of 2026-12-26 on a clean clone
+       of 8f77f92, with the whole bench at a 0.25 ns step, took 41.8 min and 244.9 min of CPU
+       on 8 cores, over the budget of 150 min of CPU that lets a machine of two cores finish inside
        CI's 120 min with room to spare; pending row r17_ci_budget.
    * - R18
      - vcm moves by about 0.24 of an input step, so after a full-scale step the next code is

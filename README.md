@@ -11,7 +11,7 @@ capdualsar is a 10-bit, 1 MS/s successive-approximation ADC hard macro on IHP SG
 
 ## Results
 
-Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` in the CI run of 2026-12-26 on a clean clone of 28b9ba6, which ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF OPEN on signoff/adc.toml: the three rows that fail, all at 0 V input, are on the pending list, and top_plate_low is marked out of reach in the locked limits. The cdac (both arrays and their switches) comes from its extracted layout; the drivers, bootstraps, comparator and vcm_ref are schematics with estimated wire loads, so signoff labels each row "on the schematic". The SNDR and agreement rows come from the real-number model with its parameters from block runs at the same corner. The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), at 1.08 V unless named. The datasheet has every row with its corner and bench.
+Figures from `signoff run signoff/adc.toml` and `signoff run signoff/cdac.toml` in the run of .ci/run of 2026-12-26 on a clean clone of 8f77f92 with an empty HOME, on 8 cores, which ended SIGNOFF PASS on signoff/cdac.toml and SIGNOFF OPEN on signoff/adc.toml: the three rows that fail, all at 0 V input, are on the pending list, and top_plate_low is marked out of reach in the locked limits. The cdac (both arrays and their switches) comes from its extracted layout; the drivers, bootstraps, comparator and vcm_ref are schematics with estimated wire loads, so signoff labels each row "on the schematic". The SNDR and agreement rows come from the real-number model with its parameters from block runs at the same corner. The corners are typical (tt, 27 C), slow (ss, -20 C) and fast (ff, 85 C), at 1.08 V unless named. The datasheet has every row with its corner and bench.
 
 | row | limit | figure | worst corner | from | bench |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The kit is taken from `$PDK_ROOT` (default /opt/pdk), and OpenROAD-flow-scripts 
 
 ## Benches
 
-Each bench runs one ngspice process on one thread per run. The times in the table are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. CI's budget is 30 min of wall time on 8 cores and at most 150 min of CPU for the whole of .ci/run, so that a machine of two cores also finishes inside CI's limit of 120 min with room to spare; every new bench brings its own saving. The design misses it (design-review case R17, pending row r17_ci_budget). In the CI run of 2026-12-26 on a clean clone of 28b9ba6 with an empty HOME, on 8 cores, the whole of .ci/run took 42.1 min of wall time and 247 min of CPU (user and system time of /usr/bin/time -v), both over the budget; the spec stage of signoff/adc.toml took 31.7 min, set by the two whole runs of about 28 min each beside the other benches, and the faults stage 9.3 min. On two cores, 247 min of CPU would take about 124 min, over CI's limit of 120 min. Summed over each ngspice run of that CI run, from its deck's writing to its log's last line, while runs shared the cores (so each sum is above its CPU time; the sums come to 341 min against 247 min of CPU): static 135 min in 54 runs (24 conversions and 30 block runs for the model), whole 57 min in 2, rails 38 min in 6, continuous 35 min in 3, drag 12 min, comparator_offset 8.9 min, bootstrap 5.8 min, cdac_dnl 4.9 min, model 3.6 min, and the planted faults 41 min, most of it drivers_enabled_through_k0 (26 min) and driver_levels_on_vdd (13 min). The whole bench runs at a 0.25 ns step in place of 0.1 ns, which gave the same codes, edges within 3 ps and power within 0.1 % in 17.5 min of CPU a run in place of 26.9 min (scratch runs at typical, design notes). Runs of one design spread with the machine that they run on: the four CI runs of 2026-12-26 with these circuits and benches took 206 to 247 min of CPU.
+Each bench runs one ngspice process on one thread per run. The times in the table are those of `signoff sim signoff/adc.toml BENCH --corner CORNER` runs on 8 cores while other runs shared them. CI's budget is 30 min of wall time on 8 cores and at most 150 min of CPU for the whole of .ci/run, so that a machine of two cores also finishes inside CI's limit of 120 min with room to spare; every new bench brings its own saving. The design misses it (design-review case R17, pending row r17_ci_budget). In the run of .ci/run of 2026-12-26 on a clean clone of 8f77f92 with an empty HOME, on 8 cores, the whole of .ci/run took 41.8 min of wall time and 244.9 min of CPU (user and system time of /usr/bin/time -v), both over the budget; the spec stage of signoff/adc.toml took 32.1 min, set by the two whole runs of 28.5 and 28.9 min beside the other benches, and the faults stage 9.0 min. On two cores, 244.9 min of CPU would take about 122 min, over CI's limit of 120 min. signoff counts a command bench as one core, while static, continuous and rails start two or three ngspice processes each, so beside the other benches static took 21.5 to 23.3 min a corner and continuous 12.6 min; static, whole and continuous have time-outs of 60 min. Summed over each ngspice run of that run, from its deck's writing to its log's last line, while runs shared the cores (so each sum is above its CPU time; the sums come to 339 min against 244.9 min of CPU): static 132 min in 54 runs (24 conversions and 30 block runs for the model), whole 58 min in 2, continuous 37 min in 3, rails 37 min in 6, drag 13 min, comparator_offset 7.5 min, bootstrap 6.2 min, cdac_dnl 3.9 min, model 3.2 min, and the planted faults 41 min, most of it drivers_enabled_through_k0 (26 min) and driver_levels_on_vdd (13 min). The whole bench runs at a 0.25 ns step in place of 0.1 ns, which gave the same codes, edges within 3 ps and power within 0.1 % in 17.5 min of CPU a run in place of 26.9 min (scratch runs at typical, design notes). Runs of one design spread with the machine that they run on: the six runs of .ci/run of 2026-12-26 with these circuits and benches took 206 to 247 min of CPU.
 
 | bench | kind | what it runs | figures | time on one thread |
 |---|---|---|---|---|
