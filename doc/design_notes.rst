@@ -420,8 +420,11 @@ on an 8-core machine here (39.6 min). The part of CI's output that could be read
 check's notes but not its failed items, so which item failed was not seen. signoff counts a
 command bench as one core, while static, continuous and rails start two or three ngspice
 processes each; beside the other benches static took 20 to 22 min a corner against a time-out
-of 30 min, and whole 27 to 29 min against 50. The faults stage took as long in CI as here and
-the spec stage about 470 s longer, so a machine about a third slower under that load would
-take static to its time-out; that is the likely cause, not a seen one. The time-outs of static,
-whole and continuous are now 60 min, and when make test fails .ci/run prints signoff's check
-lines, failed items and verdicts again as the last lines of its output.
+of 30 min, and whole 27 to 29 min against 50 (run of 1b82e29 here). In CI the faults stage took
+564 s, against 365 to 560 s here, and the spec stage, by difference, about 2370 s against 1904
+to 1950 s here (runs of 28b9ba6 and 1b82e29). Whole sets the spec stage here; the same load a
+third slower takes whole to about 2370 s and static to 1600 to 1760 s, close to its time-out
+of 1800 s, and a static corner past it fails the check. That is the likely cause, not a seen
+one. The time-outs of static, whole and continuous are now 60 min, and when make test fails
+.ci/run prints signoff's check lines, failed items and verdicts again as the last lines of its
+output.
